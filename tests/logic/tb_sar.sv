@@ -170,7 +170,7 @@ module tb_sar;
 
     always @(posedge cal_done) begin
         if (done_edges >= 0 && edges_since_en != done_edges)
-            fail($sformatf("cal_done after %0d edges, before after %0d", edges_since_en, done_edges));
+            fail($sformatf("cal_done after %0d edges, after %0d in an earlier case", edges_since_en, done_edges));
         done_edges = edges_since_en;
         calibration_ns = $realtime - en_rise_time;
     end
