@@ -1,0 +1,41 @@
+"""Supply ripple rejection of the differential output."""
+
+import numpy as np
+
+from measure import cli, tones, wrdata
+
+
+def main(argv=None):
+    parser = cli.parser("Supply ripple rejection of the differential output.")
+    parser.add_argument("--file", default="supply.txt")
+    parser.add_argument("--f-ripple", type=float, default=1e6)
+    parser.add_argument("--f-frame", type=float, default=28.125e6)
+    parser.add_argument("--harmonics", type=int, default=8, help="frame harmonics fitted as nuisance terms")
+    parser.add_argument("--start", type=float, default=0.5e-6)
+    parser.add_argument("--stop", type=float, default=1.5e-6)
+    parser.add_argument("--if-p", default="v(if_p)")
+    parser.add_argument("--if-n", default="v(if_n)")
+    parser.add_argument("--vdd-column", default="v(vdd)")
+    parser.add_argument("--floor", action="store_true",
+                        help="no ripple applied: print only the output at the ripple frequency")
+    args = parser.parse_args(argv)
+
+    record = wrdata.read(cli.folder(args) / args.file, scale="time")
+    inside = cli.window(record, args.start, args.stop)
+    time = record.scale[inside]
+    freqs = [args.f_ripple] + [k * args.f_frame for k in range(1, args.harmonics + 1)]
+
+    output = (record[args.if_p] - record[args.if_n])[inside]
+    output_ripple = tones.fit(time, output, freqs).at(args.f_ripple)
+    if args.floor:
+        cli.report("floor_mv", 1e3 * output_ripple)
+        return
+
+    supply_ripple = tones.fit(time, record[args.vdd_column][inside], freqs).at(args.f_ripple)
+    cli.report("rejection_db", 20 * np.log10(supply_ripple / output_ripple))
+    cli.report("ripple_out_mv", 1e3 * output_ripple)
+    cli.report("supply_ripple_mv", 1e3 * supply_ripple)
+
+
+if __name__ == "__main__":
+    cli.run("supply", main)
