@@ -1,0 +1,43 @@
+* LO, rotation phases and clk_ctl from the bench, with real edges through 100 ohm
+* slot boundaries fall in the middle of an LOB half-cycle; phases on one node keep a 150 ps gap
+.param flo=900e6 tlo={1/flo} ts={8*tlo} tf={32*tlo} tedge=40p tgap=150p
+.param lo_on={tlo/2-tedge-50p} ph_on={ts-tgap-tedge}
+.param tlo0={tlo/4}
+
+vlo_p lo_p_s 0 pulse(0 {vdd} {tlo0} {tedge} {tedge} {lo_on} {tlo})
+vlo_n lo_n_s 0 pulse(0 {vdd} {tlo0+tlo/2} {tedge} {tedge} {lo_on} {tlo})
+rlo_p lo_p_s lo_p 100
+rlo_n lo_n_s lo_n 100
+
+* bank A samples in even frames, bank B in odd ones
+vsa0 sa0_s 0 pulse(0 {vdd} {0*ts+tgap/2} {tedge} {tedge} {ph_on} {2*tf})
+vsa1 sa1_s 0 pulse(0 {vdd} {1*ts+tgap/2} {tedge} {tedge} {ph_on} {2*tf})
+vsa2 sa2_s 0 pulse(0 {vdd} {2*ts+tgap/2} {tedge} {tedge} {ph_on} {2*tf})
+vsa3 sa3_s 0 pulse(0 {vdd} {3*ts+tgap/2} {tedge} {tedge} {ph_on} {2*tf})
+vsb0 sb0_s 0 pulse(0 {vdd} {tf+0*ts+tgap/2} {tedge} {tedge} {ph_on} {2*tf})
+vsb1 sb1_s 0 pulse(0 {vdd} {tf+1*ts+tgap/2} {tedge} {tedge} {ph_on} {2*tf})
+vsb2 sb2_s 0 pulse(0 {vdd} {tf+2*ts+tgap/2} {tedge} {tedge} {ph_on} {2*tf})
+vsb3 sb3_s 0 pulse(0 {vdd} {tf+3*ts+tgap/2} {tedge} {tedge} {ph_on} {2*tf})
+
+* share, reset and precharge in slots 1 to 3 of each bank's idle frame
+vsh0 sh0_s 0 pulse(0 {vdd} {tf+1*ts+tgap/2} {tedge} {tedge} {ph_on} {2*tf})
+vrs0 rs0_s 0 pulse(0 {vdd} {tf+2*ts+tgap/2} {tedge} {tedge} {ph_on} {2*tf})
+vpr0 pr0_s 0 pulse(0 {vdd} {tf+3*ts+tgap/2} {tedge} {tedge} {ph_on} {2*tf})
+vsh1 sh1_s 0 pulse(0 {vdd} {1*ts+tgap/2} {tedge} {tedge} {ph_on} {2*tf})
+vrs1 rs1_s 0 pulse(0 {vdd} {2*ts+tgap/2} {tedge} {tedge} {ph_on} {2*tf})
+vpr1 pr1_s 0 pulse(0 {vdd} {3*ts+tgap/2} {tedge} {tedge} {ph_on} {2*tf})
+
+rsa0 sa0_s ph_sa0 100
+rsa1 sa1_s ph_sa1 100
+rsa2 sa2_s ph_sa2 100
+rsa3 sa3_s ph_sa3 100
+rsb0 sb0_s ph_sb0 100
+rsb1 sb1_s ph_sb1 100
+rsb2 sb2_s ph_sb2 100
+rsb3 sb3_s ph_sb3 100
+rsh0 sh0_s ph_share0 100
+rsh1 sh1_s ph_share1 100
+rrs0 rs0_s ph_reset0 100
+rrs1 rs1_s ph_reset1 100
+rpr0 pr0_s ph_pre0 100
+rpr1 pr1_s ph_pre1 100

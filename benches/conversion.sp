@@ -1,0 +1,37 @@
+* conversion: gain, rejection and power of the whole chain, two RF tones
+.include $ROOT/cells/seltap.spice
+.include $ROOT/benches/clocks.inc
+
+.include $ROOT/benches/dut.inc
+
+* two equal tones from a 100 ohm differential source at 0.9 V
+.param arf=1m f1={flo+0.5e6} f2={flo+20e6}
+vrf_p rfp_s 0 dc 0.9 sin(0.9 {arf/2} {f1}) 
+vrf_p2 rfp_s2 rfp_s sin(0 {arf/2} {f2})
+vrf_n rfn_s 0 dc 0.9 sin(0.9 {-arf/2} {f1})
+vrf_n2 rfn_s2 rfn_s sin(0 {-arf/2} {f2})
+rs_p rfp_s2 rf_p 50
+rs_n rfn_s2 rf_n 50
+
+* logic outputs held as after calibration, mid code
+vfen en 0 {vdd}
+vfmute mute 0 0
+vfrestart restart 0 0
+vfstrobe strobe 0 0
+vfhalf half 0 0
+vfc0 code0 0 0
+vfc1 code1 0 0
+vfc2 code2 0 0
+vfc3 code3 0 0
+vfc4 code4 0 0
+vfc5 code5 0 {vdd}
+
+.control
+set num_threads=1
+save v(rf_p) v(rf_n) v(if_p) v(if_n) v(vdd) i(vsupply) v(ibias) i(vibias)
+tran 20p 3u 0 40p
+set wr_singlescale
+set wr_vecnames
+wrdata conversion.txt v(rf_p) v(rf_n) v(if_p) v(if_n) v(vdd) i(vsupply) v(ibias) i(vibias)
+.endc
+.end

@@ -1,0 +1,44 @@
+* bias: every bias of the IP from ibias, with power-down on en
+.subckt bias ibias en vbp vbpt vcasn vcm vstep vdd vss
+
+* enable
+xen_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ibias diode, 20 uA; l = 1 for mirror accuracy
+xmn0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff_n vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xibias ibias en vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ibias reaches the diode only while enabled
+
+* vbp: 20 uA PMOS reference for the OTAs and the voltage references
+xmn1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* l = 0.5: at l = 1 its V_SG of 1.37 V would leave xmn1 no headroom at 1.62 V and -40 C
+xmp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xoff_p vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* vbpt: replica of the TA's PMOS input and cascode at 1/75 of its current, so the TA's
+* 1.5 mA does not depend on its short-channel output conductance
+xmn2 vbpt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpt dref vbpt vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmptc vbpt vss dref vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xoff_t vbpt en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* decoupled to vdd, so the TA's PMOS gates follow supply ripple and hold their current
+xcbpt vbpt vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* vcasn: a long narrow diode at 20 uA sits about 0.3 V above the TA cascode's V_GS,
+* and tracks the NMOS threshold with it
+xmpc1 vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmnc1 vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcbcas vcasn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* V_cm = 40 uA into 7.5 kohm; follows ibias and the resistor, not vdd
+xmpcm vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xrcm vcm vss vss sky130_fd_pr__res_high_po w=1.41 l=32.5
+xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+
+* DAC step = 20 uA into 17.5 kohm
+xmpst vstep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrst vstep vss vss sky130_fd_pr__res_high_po w=0.69 l=37
+xcst vstep vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+.ends bias

@@ -1,0 +1,105 @@
+* core: history, rotating and buffer capacitors of both sides, with their switches
+.subckt core h_p h_n b_p b_n d_p d_n vcm sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 share0 share1 reset0 reset1 pre0 pre1 vss
+
+* side p
+* c_h = 4.2 pF sets the history pole near 2 MHz with G_H near f_s*c_r; bottom plates on vss throughout
+xch_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=45.67 l=45.67
+* c_b = 2.48 pF puts the buffer pole at 2 MHz
+xcb_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=35.06 l=35.06
+cwire_hp h_p vss 20f
+cwire_bp b_p vss 15f
+cwire_dp d_p vss 15f
+* estimate: history, buffer and DAC lines along the array
+* bank a
+* 0.5 pF rotating capacitor; 2 um sampling switch settles the share with c_h in 0.3 ns, 1 um elsewhere
+xcra0_p ra0_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsra0_p h_p sa0 ra0_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtra0_p b_p share0 ra0_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrra0_p vcm reset0 ra0_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpra0_p d_p pre0 ra0_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcra1_p ra1_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsra1_p h_p sa1 ra1_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtra1_p b_p share0 ra1_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrra1_p vcm reset0 ra1_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpra1_p d_p pre0 ra1_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcra2_p ra2_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsra2_p h_p sa2 ra2_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtra2_p b_p share0 ra2_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrra2_p vcm reset0 ra2_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpra2_p d_p pre0 ra2_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcra3_p ra3_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsra3_p h_p sa3 ra3_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtra3_p b_p share0 ra3_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrra3_p vcm reset0 ra3_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpra3_p d_p pre0 ra3_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bank b
+xcrb0_p rb0_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsrb0_p h_p sb0 rb0_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrb0_p b_p share1 rb0_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrb0_p vcm reset1 rb0_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprb0_p d_p pre1 rb0_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrb1_p rb1_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsrb1_p h_p sb1 rb1_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrb1_p b_p share1 rb1_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrb1_p vcm reset1 rb1_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprb1_p d_p pre1 rb1_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrb2_p rb2_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsrb2_p h_p sb2 rb2_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrb2_p b_p share1 rb2_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrb2_p vcm reset1 rb2_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprb2_p d_p pre1 rb2_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrb3_p rb3_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsrb3_p h_p sb3 rb3_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrb3_p b_p share1 rb3_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrb3_p vcm reset1 rb3_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprb3_p d_p pre1 rb3_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* side n
+xch_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=45.67 l=45.67
+xcb_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=35.06 l=35.06
+cwire_hn h_n vss 20f
+cwire_bn b_n vss 15f
+cwire_dn d_n vss 15f
+* bank a
+xcra0_n ra0_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsra0_n h_n sa0 ra0_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtra0_n b_n share0 ra0_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrra0_n vcm reset0 ra0_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpra0_n d_n pre0 ra0_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcra1_n ra1_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsra1_n h_n sa1 ra1_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtra1_n b_n share0 ra1_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrra1_n vcm reset0 ra1_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpra1_n d_n pre0 ra1_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcra2_n ra2_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsra2_n h_n sa2 ra2_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtra2_n b_n share0 ra2_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrra2_n vcm reset0 ra2_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpra2_n d_n pre0 ra2_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcra3_n ra3_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsra3_n h_n sa3 ra3_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtra3_n b_n share0 ra3_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrra3_n vcm reset0 ra3_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpra3_n d_n pre0 ra3_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bank b
+xcrb0_n rb0_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsrb0_n h_n sb0 rb0_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrb0_n b_n share1 rb0_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrb0_n vcm reset1 rb0_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprb0_n d_n pre1 rb0_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrb1_n rb1_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsrb1_n h_n sb1 rb1_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrb1_n b_n share1 rb1_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrb1_n vcm reset1 rb1_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprb1_n d_n pre1 rb1_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrb2_n rb2_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsrb2_n h_n sb2 rb2_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrb2_n b_n share1 rb2_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrb2_n vcm reset1 rb2_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprb2_n d_n pre1 rb2_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrb3_n rb3_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xsrb3_n h_n sb3 rb3_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrb3_n b_n share1 rb3_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrb3_n vcm reset1 rb3_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprb3_n d_n pre1 rb3_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends core
