@@ -1,4 +1,4 @@
-operating point of the output OTA and the comparator
+operating point of the bias block, the TA, the output OTA and the comparator
 
 * ---------------------------------------------------------------------------
 * OTA and comparator at V_cm: both OTAs in unity gain from their buffer
@@ -12,9 +12,11 @@ operating point of the output OTA and the comparator
 .param ota_vcm=0.3
 vdd vdd 0 {vdd}
 
-* bias block stand-in
-iota_bias ota_vbp 0 20u
-xota_bias ota_vbp ota_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias block, enabled, from a 20 uA source
+vbias_rail nbr 0 {vdd}
+ib nbr ibias 20u
+ven en 0 {vdd}
+xbias ibias en ota_vbp vbpt vcasn vcm vstep vdd 0 bias
 
 * buffer capacitors, held at V_cm through a bench-only 1 Gohm
 vota_cm ota_cm 0 {ota_vcm}
@@ -34,6 +36,13 @@ vcomparator_strobe comparator_strobe 0 0
 xcomparator if_p if_n comparator_strobe comparator_dec comparator_vdd 0 comparator
 ccomparator_dec comparator_dec 0 10f
 .ic v(comparator_dec)=0
+
+* TA of the p side with its input network and its mixer node held at V_cm
+vta_rf ta_rf_s 0 0.9
+rta_rf ta_rf_s ta_rf 50
+vta_x ta_x 0 0.3
+vta_off ta_off 0 0
+xta ta_rf ta_x ta_gn ta_gn vbpt vcasn ta_off ta_off vdd 0 ta
 
 .control
 set num_threads=1
@@ -106,5 +115,42 @@ print comparator_decb_nb_vmargin
 * comparator in reset: supply current
 let comparator_supply_ua = 1e6*i(vcomparator_sup)[last]
 print comparator_supply_ua
+
+* bias block: margins and currents
+let bias_mn0_vmargin = abs(@m.xbias.xmn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_mn0_ua = 1e6*abs(@m.xbias.xmn0.msky130_fd_pr__nfet_01v8[id])
+let bias_mn1_vmargin = abs(@m.xbias.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_mn1_ua = 1e6*abs(@m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id])
+let bias_mp0_vmargin = abs(@m.xbias.xmp0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmp0.msky130_fd_pr__pfet_01v8[vdsat])
+let bias_mp0_ua = 1e6*abs(@m.xbias.xmp0.msky130_fd_pr__pfet_01v8[id])
+let bias_mn2_vmargin = abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_mn2_ua = 1e6*abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[id])
+let bias_mpt_vmargin = abs(@m.xbias.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpt.msky130_fd_pr__pfet_01v8[vdsat])
+let bias_mpt_ua = 1e6*abs(@m.xbias.xmpt.msky130_fd_pr__pfet_01v8[id])
+let bias_mptc_vmargin = abs(@m.xbias.xmptc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmptc.msky130_fd_pr__pfet_01v8[vdsat])
+let bias_mptc_ua = 1e6*abs(@m.xbias.xmptc.msky130_fd_pr__pfet_01v8[id])
+let bias_mpc1_vmargin = abs(@m.xbias.xmpc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc1.msky130_fd_pr__pfet_01v8[vdsat])
+let bias_mpc1_ua = 1e6*abs(@m.xbias.xmpc1.msky130_fd_pr__pfet_01v8[id])
+let bias_mnc1_vmargin = abs(@m.xbias.xmnc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmnc1.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_mnc1_ua = 1e6*abs(@m.xbias.xmnc1.msky130_fd_pr__nfet_01v8[id])
+let bias_mpcm_vmargin = abs(@m.xbias.xmpcm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpcm.msky130_fd_pr__pfet_01v8[vdsat])
+let bias_mpcm_ua = 1e6*abs(@m.xbias.xmpcm.msky130_fd_pr__pfet_01v8[id])
+let bias_mpst_vmargin = abs(@m.xbias.xmpst.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpst.msky130_fd_pr__pfet_01v8[vdsat])
+let bias_mpst_ua = 1e6*abs(@m.xbias.xmpst.msky130_fd_pr__pfet_01v8[id])
+
+* TA: margins and currents
+let ta_mn_vmargin = abs(@m.xta.xmn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xta.xmn.msky130_fd_pr__nfet_01v8[vdsat])
+let ta_mn_ua = 1e6*abs(@m.xta.xmn.msky130_fd_pr__nfet_01v8[id])
+let ta_mnc_vmargin = abs(@m.xta.xmnc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xta.xmnc.msky130_fd_pr__nfet_01v8[vdsat])
+let ta_mnc_ua = 1e6*abs(@m.xta.xmnc.msky130_fd_pr__nfet_01v8[id])
+let ta_mp_vmargin = abs(@m.xta.xmp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xta.xmp.msky130_fd_pr__pfet_01v8[vdsat])
+let ta_mp_ua = 1e6*abs(@m.xta.xmp.msky130_fd_pr__pfet_01v8[id])
+let ta_mpc_vmargin = abs(@m.xta.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xta.xmpc.msky130_fd_pr__pfet_01v8[vdsat])
+let ta_mpc_ua = 1e6*abs(@m.xta.xmpc.msky130_fd_pr__pfet_01v8[id])
+print bias_mn0_vmargin bias_mn0_ua bias_mn1_vmargin bias_mn1_ua bias_mp0_vmargin bias_mp0_ua
+print bias_mn2_vmargin bias_mn2_ua bias_mpt_vmargin bias_mpt_ua bias_mptc_vmargin bias_mptc_ua
+print bias_mpc1_vmargin bias_mpc1_ua bias_mnc1_vmargin bias_mnc1_ua bias_mpcm_vmargin bias_mpcm_ua
+print bias_mpst_vmargin bias_mpst_ua ta_mn_vmargin ta_mn_ua ta_mnc_vmargin ta_mnc_ua
+print ta_mp_vmargin ta_mp_ua ta_mpc_vmargin ta_mpc_ua
 .endc
 .end

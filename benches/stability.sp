@@ -9,9 +9,11 @@ stability of the output OTA and the transconductor bias loop
 .param ota_vcm=0.3
 vdd vdd 0 {vdd}
 
-* bias block stand-in
-iota_bias ota_vbp 0 20u
-xota_bias ota_vbp ota_vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias block, enabled, from a 20 uA source
+vbias_rail nbr 0 {vdd}
+ib nbr ibias 20u
+ven en 0 {vdd}
+xbias ibias en ota_vbp vbpt vcasn vcm vstep vdd 0 bias
 
 * buffer capacitors, held at V_cm through a bench-only 1 Gohm
 vota_cm ota_cm 0 {ota_vcm}
@@ -43,6 +45,38 @@ xota_comparator ota_comparator_p if_n ota_strobe ota_dec vdd 0 comparator
 vota_latch xota_comparator.neg 0 {vdd}
 cota_dec ota_dec 0 10f
 
+* ---------------------------------------------------------------------------
+* TA part: both transconductors biased by the bias block, their mixer nodes
+* held on the history nodes by a static LO, one rotating capacitor on each.
+* The R_f loop of the p side is broken between fb and gn by Tian injection.
+* ---------------------------------------------------------------------------
+vta_rf_p ta_rf_ps 0 0.9
+vta_rf_n ta_rf_ns 0 0.9
+rta_rf_p ta_rf_ps ta_rf_p 50
+rta_rf_n ta_rf_ns ta_rf_n 50
+vta_restart ta_restart 0 0
+vta_mute ta_mute 0 0
+xta_p ta_rf_p ta_x_p ta_gn_p ta_fb_p vbpt vcasn ta_restart ta_mute vdd 0 ta
+vta_inject ta_gn_p ta_fb_p dc 0 ac 0
+ita_inject 0 ta_gn_p dc 0 ac 0
+xta_n ta_rf_n ta_x_n ta_gn_n ta_gn_n vbpt vcasn ta_restart ta_mute vdd 0 ta
+
+* static LO: mixer nodes on the history nodes; dump nodes parked at V_cm
+vta_lo_p ta_lo_p 0 {vdd}
+vta_lo_n ta_lo_n 0 0
+vta_dump_p ta_dump_p 0 0.3
+vta_dump_n ta_dump_n 0 0.3
+xta_mix ta_lo_p ta_lo_n ta_x_p ta_x_n ta_h_p ta_h_n ta_dump_p ta_dump_n vdd 0 mixer
+
+* core with the first rotating capacitor of bank A on the history node
+vta_on ta_on 0 {vdd}
+vta_off ta_off 0 0
+xta_core ta_h_p ta_h_n ta_b_p ta_b_n ta_d_p ta_d_n vcm ta_on ta_off ta_off ta_off ta_off ta_off ta_off ta_off
++ ta_off ta_off ta_off ta_off ta_off ta_off 0 core
+rta_hold_p ta_h_p vcm 1g
+rta_hold_n ta_h_n vcm 1g
+* bench-only 1 Gohm gives the history nodes their DC, as the rotating capacitors do
+
 .control
 set num_threads=1
 
@@ -72,15 +106,14 @@ set wr_singlescale
 set wr_vecnames
 wrdata ota_loop.txt ota_loop
 
-* OTA: crossover and phase margin
+* OTA: DC loop gain and crossover; the phase margin comes from measure.stability
 let ota_loop_mag = mag(ota_loop)
 let ota_loop_phase = 180/pi*cph(ota_loop)
 let ota_dc_loop_gain_db = db(ota_loop_mag[0])
 meas ac ota_crossover when ota_loop_mag=1 fall=1
 meas ac ota_crossover_phase find ota_loop_phase at=ota_crossover
 let ota_ugb_mhz = ota_crossover/1e6
-let ota_phase_margin_deg = 180 + ota_crossover_phase
-print ota_dc_loop_gain_db ota_ugb_mhz ota_phase_margin_deg
+print ota_dc_loop_gain_db ota_ugb_mhz
 
 * OTA: supply rejection, loop closed, 1 V of ripple on vdd
 alter iota_inject acmag=0
@@ -90,5 +123,22 @@ meas ac ota_supply_gain find vm(if_p) at=1meg
 let ota_psrr_1mhz_db = -db(ota_supply_gain)
 print ota_psrr_1mhz_db
 alter vdd acmag=0
+
+* TA: Tian's two injections
+alter vta_inject acmag=1
+ac dec 50 1k 10g
+set ta_voltage_run = $curplot
+alter vta_inject acmag=0
+alter ita_inject acmag=1
+ac dec 50 1k 10g
+set ta_current_run = $curplot
+let ta_a = {$ta_voltage_run}.i(vta_inject)
+let ta_b = {$ta_voltage_run}.v(ta_gn_p)
+let ta_c = {$ta_current_run}.i(vta_inject)
+let ta_d = {$ta_current_run}.v(ta_gn_p)
+let ta_loop = -1/(1 - 1/(2*(ta_a*ta_d - ta_b*ta_c) + ta_b + ta_c))
+wrdata ta_loop.txt ta_loop
+let ta_dc_loop_gain_db = db(mag(ta_loop[0]))
+print ta_dc_loop_gain_db
 .endc
 .end
