@@ -5,7 +5,7 @@
 .include $ROOT/benches/dut.inc
 
 * two equal tones from a 100 ohm differential source at 0.9 V
-.param arf=1m f1={flo+0.5e6} f2={flo+20e6}
+.param arf=0.4m f1={flo+0.5e6} f2={flo+20e6}
 vrf_p rfp_s 0 dc 0.9 sin(0.9 {arf/2} {f1}) 
 vrf_p2 rfp_s2 rfp_s sin(0 {arf/2} {f2})
 vrf_n rfn_s 0 dc 0.9 sin(0.9 {-arf/2} {f1})

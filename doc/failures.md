@@ -1,0 +1,21 @@
+# Design failures
+
+Each failure met while designing, with its cause and fix. Figures are from schematic simulations at tt unless a corner is named.
+
+## Conversion gain of 25.9 dB with a shared dump node at V_cm
+The first whole-chain run (conversion bench, tt, dump node shared by both sides at V_cm) gave 25.9 dB against 32 dB. A current step into the history nodes measured G_H = 286 uS, where the rotating capacitors account for 56 uS. With the TA taken off the mixer node G_H fell to about 66 uS, so 218 uS came from the mixer node: its capacitance (about 100 fF through the coupling capacitor, against 60 fF planned) and the TA's output conductance at 900 MHz (about 300 uS, against 28 uS planned), both switched between the history node and V_cm at f_LO. Short-channel cascodes cannot give the planned output resistance at 900 MHz. The fix changes the architecture: each side's dump node is held at its own history voltage by a unity-gain OTA, so the mixer node swings between equal voltages and neither term loads the history node. G_H is now 59.6 uS (steps bench), C_H went from 9 pF to 4.2 pF for the 2 MHz pole, and the gain is 40.5 dB (conversion bench with ideal output buffers).
+
+## TA current at a third of its target
+Mirroring the TA's PMOS from a plain diode at 20 uA gave 0.54 mA instead of 1.5 mA. The diode ran at V_SD = 0.84 V and the TA's input device at 0.21 V, and at l = 0.15 the output conductance makes that a factor of three. The bias block now has a replica of the TA's input device and cascode at 1/75 of its width, which gives 1.46 mA.
+
+## Bias branches without headroom
+With the PMOS reference at l = 1, its V_SG of 1.37 V left the NMOS mirror below it 0.43 V at 1.8 V and nothing at 1.62 V. Two stacked NMOS diodes for the cascode gate gave 1.73 V, which pushed the TA's NMOS cascode source above its output. The reference is now w = 8, l = 0.5 (V_SG 1.15 V) and the cascode gate a single w = 0.42, l = 1.2 diode (1.30 V).
+
+## Input divider losing 15 percent
+The bottom plates of the gate coupling capacitors sat on the shared input node, and with the mute switch and a 5 pF input capacitor only 86 percent of the pin voltage reached the TA. The bottom plates moved to the gates, where they divide against 10 pF, and the input capacitor went to 10 pF.
+
+## DAC step too large once G_H fell
+With G_H near f_s C_R, alpha rose from the planned 0.5 to about 0.95, and the 0.35 V DAC step gave an LSB of 1.55 mV at the output (steps bench), so half an LSB alone would take 0.78 mV of the 4 mV offset budget. The step is now 0.147 V for an LSB near 0.65 mV.
+
+## Comparator decision inverted with the cross pair's wells on their sources
+With the n-wells of the StrongARM's cross-coupled PMOS pair on their own sources, the comparator's decision came out inverted in simulation. The wells now go to vdd.
