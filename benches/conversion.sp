@@ -29,7 +29,7 @@ vfc5 code5 0 {vdd}
 .control
 set num_threads=1
 save v(rf_p) v(rf_n) v(if_p) v(if_n) v(vdd) i(vsupply) v(ibias) i(vibias)
-tran 20p 3u 0 40p
+tran 20p 2.6u 0 40p
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt v(rf_p) v(rf_n) v(if_p) v(if_n) v(vdd) i(vsupply) v(ibias) i(vibias)

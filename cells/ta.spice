@@ -20,9 +20,9 @@ cwire_t t vss 10f
 * estimate: wiring from the switches to both coupling capacitors
 
 * gate coupling; bottom plates on the gates, where 1.5 percent of c_n costs less than on t
-xcn t gn sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-cbot_cn gn vss 150f
-* estimate: bottom plate of c_n, 5000 um2
+xcn t gn sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+cbot_cn gn vss 45f
+* estimate: bottom plate of c_n, 1500 um2
 xcg t gp sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 cbot_cg gp vss 45f
 * estimate: bottom plate of c_g, 1500 um2
@@ -43,9 +43,11 @@ cwire_o o vss 5f
 * estimate: output wiring
 
 * NMOS gate fed back from the output: sets the NMOS current equal to the mirrored PMOS current
-xrf o fb vss sky130_fd_pr__res_high_po w=0.35 l=1077
+* r_f*c_n = 0.5 us: supply ripple moves the PMOS current through its output conductance, and the
+* loop must answer it at 1 MHz with little swing at the output
+xrf o fb vss sky130_fd_pr__res_high_po w=0.35 l=183
 * lead for the r_f loop; r_z keeps c_f off the output at RF
-xrz o fz vss sky130_fd_pr__res_high_po w=0.35 l=76
+xrz o fz vss sky130_fd_pr__res_high_po w=0.35 l=37
 xcf fb fz sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 * restart: shorts r_f while the loop starts
 xmrst o restart fb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
