@@ -1,4 +1,4 @@
-"""DAC steps muted and unmuted, the half unit, and the history node's conductance, from the steps testbench."""
+"""DAC step, the half unit's step and the history node's conductance, from the steps testbench."""
 
 import numpy as np
 
@@ -17,44 +17,36 @@ def settled(record, value, end, span):
 
 
 def main(argv=None):
-    parser = cli.parser("Output step for one code up, muted and unmuted, and G_H.")
+    parser = cli.parser("Output step for one code up, the half unit's step, and G_H.")
     parser.add_argument("--file", default="steps.txt")
-    parser.add_argument("--muted-step", type=float, default=0.35e-6, help="code one LSB up, muted")
-    parser.add_argument("--half", type=float, default=0.7e-6, help="half unit on, muted")
-    parser.add_argument("--unmute", type=float, default=1.05e-6)
-    parser.add_argument("--unmuted-step", type=float, default=1.4e-6, help="code back down, unmuted")
-    parser.add_argument("--inject", type=float, default=1.75e-6, help="current step into the history nodes")
-    parser.add_argument("--stop", type=float, default=2.35e-6)
+    parser.add_argument("--code-step", type=float, default=0.6e-6, help="code one LSB up")
+    parser.add_argument("--half", type=float, default=1.2e-6, help="half unit on")
+    parser.add_argument("--inject", type=float, default=1.8e-6, help="current step into the history nodes")
+    parser.add_argument("--stop", type=float, default=2.4e-6)
     parser.add_argument("--span", type=float, default=2 / 28.125e6, help="averaging span, whole frames")
     parser.add_argument("--current", type=float, default=2e-6, help="current step into each history node")
     args = parser.parse_args(argv)
-    if not args.muted_step < args.half < args.unmute < args.unmuted_step < args.inject < args.stop:
-        raise MeasureError("the events must follow each other: muted step, half, unmute, unmuted step, inject, stop")
+    if not args.code_step < args.half < args.inject < args.stop:
+        raise MeasureError("the events must follow each other: code step, half, inject, stop")
 
     record = wrdata.read(cli.folder(args) / args.file, scale="time")
     out = record["v(if_p)"] - record["v(if_n)"]
     history = record["v(xdut.h_p)"] - record["v(xdut.h_n)"]
 
-    # one code up, muted; then one code down, unmuted, read as one code up. Each step is read
-    # about 0.3 us after its event, before the two 2 MHz poles have quite settled; the ratios
-    # compare steps read at the same delay, so the shortfall cancels in them.
-    muted = settled(record, out, args.half, args.span) - settled(record, out, args.muted_step, args.span)
-    half = settled(record, out, args.unmute, args.span) - settled(record, out, args.half, args.span)
-    unmuted = settled(record, out, args.inject, args.span) - settled(record, out, args.unmuted_step, args.span)
-    unmuted = -unmuted
-    if muted == 0:
-        raise MeasureError("the muted step is zero")
+    # each step is read over the span that ends at the next event
+    code = settled(record, out, args.half, args.span) - settled(record, out, args.code_step, args.span)
+    half = settled(record, out, args.inject, args.span) - settled(record, out, args.half, args.span)
+    if code == 0:
+        raise MeasureError("the code step is zero")
 
     # +current into h_p and -current into h_n move h_p - h_n by 2 I / G_H
     moved = settled(record, history, args.stop, args.span) - settled(record, history, args.inject, args.span)
     if moved <= 0:
         raise MeasureError(f"the history nodes moved by {moved:g} V against the injected current")
 
-    cli.report("step_muted_mv", 1e3 * muted)
-    cli.report("step_unmuted_mv", 1e3 * unmuted)
-    cli.report("alpha_ratio", unmuted / muted)
+    cli.report("code_step_mv", 1e3 * code)
     cli.report("half_step_mv", 1e3 * half)
-    cli.report("half_ratio", half / muted)
+    cli.report("half_ratio", half / code)
     cli.report("gh_us", 1e6 * 2 * args.current / moved)
 
 

@@ -1,0 +1,58 @@
+# Seltap
+
+Seltap is a self-calibrating charge-domain receive mixer for the sub-GHz radio of a connectivity SoC, in SKY130. Each side has a cascoded-inverter transconductor (TA) whose RF current is steered by a 900 MHz LO onto a history capacitor. Rotating capacitors sample the history node every eight LO cycles and share into a buffer capacitor four at a time, which gives the temporal moving average and the history and buffer IIR poles of a multi-tap direct sampling mixer ("Charge-Domain Signal Processing of Direct RF Sampling Mixer with Discrete-Time Filters in Bluetooth and GSM Receivers", Section 2). A unity-gain OTA per side drives the IF output. At enable a state machine mutes the RF, runs a 6-bit successive-approximation search with a StrongARM comparator on the output and a charge-injection DAC that precharges the idle rotating capacitors ("The First Fully Integrated Quad-Band GSM/GPRS Receiver in a 90-nm Digital CMOS Process", Section III), then holds the trim code.
+
+The mixer node of each side is switched between its history node and a dump node that a second unity-gain OTA holds at the history voltage. The mixer node then swings between equal voltages, so neither its capacitance nor the TA's output conductance loads the history node, and the gain follows g_m / (pi f_s C_R) with f_s = f_LO/8 and C_R = 0.5 pF.
+
+```
+          mute                                         ph_sa, ph_sb, ph_share, ph_reset, ph_pre
+ rf_p --C_in--sw--+--C_N-- TA+ --C_c-- X+ --[LO ]-- H+ : C_H, 2 banks of 4 C_R --share-- B+ : C_B -- OTA -- if_p
+                  +--C_G--/               --[LOB]-- D+ <-- OTA (unity gain from H+)       ^ precharge
+ rf_n ... (side n the same)                                                       DAC (code, complement, half)
+ ibias -- bias: TA mirror replica, cascode gate, OTA reference, V_cm, DAC step
+ if_p, if_n -- StrongARM -- seltap_ctrl (clk_ctl) -- mute, restart, code[5:0], half, strobe, cal_done, trim
+```
+
+## Results
+
+Schematic simulations, typical corner (tt: 1.8 V, 27 C) unless named. Each figure names the bench that made it; run it with `signoff sim signoff/seltap.toml BENCH --corner tt`.
+
+| Figure | Value | Specification | Bench |
+|---|---|---|---|
+| Conversion gain at f_LO + 0.5 MHz | 40.2 dB | at least 32 dB | conversion (schematic) |
+| Rejection of f_LO + 20 MHz | 40.4 dB | at least 30 dB | conversion (schematic) |
+| Power | 7.06 mW | at most 12 mW | conversion (schematic) |
+| OTA phase margin | 80 deg | at least 60 deg | stability (schematic) |
+| TA bias loop phase margin | 105 deg | at least 60 deg | stability (schematic) |
+| Noise figure, estimate from .noise | 4.9 dB | at most 10 dB (stretch) | noise (schematic) |
+| Comparator offset sigma, 20 samples | 0.895 mV | at most 1.0 mV (design review) | comparator (schematic) |
+| State machine bench failures | 0 | 0 | logic (RTL) |
+| Unknown outputs after reset | 0 | 0 | logic (RTL) |
+
+The other rows, and the corners, are in the table that `signoff run` prints, and the rows not met yet are in `signoff/pending` with their reasons.
+
+## Using it
+
+The sign-off tool `signoff` is needed; it is installed on the project's machines, and only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. ngspice, Icarus Verilog, Python 3 with numpy, scipy and pytest are installed by the Makefile where missing.
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make conversion   # installs what it needs, then the whole chain converts two tones at tt
+make test         # the project's tests, then signoff run on signoff/seltap.toml
+```
+
+`make deps` installs without running anything. `make cosim` runs one calibration of the whole transistor circuit with the state machine in ngspice's d_cosim; it is too long for CI and its result is recorded in `runs/`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block (ta, bias, mixer, phase_driver, core, dac, ota, comparator) and the top level seltap |
+| rtl/ | seltap_ctrl.sv, the calibration state machine |
+| benches/ | ngspice testbenches, one per bench of signoff/seltap.toml |
+| measure/ | the Python measurements that the benches' post scripts run |
+| tests/ | pytest tests of the measurements and the logic benches; tests/cases holds their inputs |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review table and the design failures |
+| runs/ | recorded runs that are too long for CI |
