@@ -57,11 +57,30 @@ def log_trouble(folder):
     return [line.strip()[:160] for line in path.read_text(errors="replace").splitlines() if TROUBLE.search(line)]
 
 
+def remark(figures):
+    """A sentence on a held offset over half an LSB, which the search should not leave."""
+    lsb = figures["lsb_mv"]
+    first = figures["trial1_mv"] / lsb
+    if abs(first) >= 0.1:
+        return ["The held offset is over half an LSB, which the search should not leave."]
+    text = (f"The held offset is over half an LSB. Without mismatch the chain's own offset is near zero, "
+            f"and code 32 with the half unit lies midway between codes 31 and 32. The first trial read "
+            f"{first:.3f} LSB there, so the search had to end on one of two codes that are each about "
+            f"half an LSB away.")
+    held = [index for index in range(1, 7) if figures.get(f"trial{index}_code") == figures["trim_code"]]
+    if held:
+        # The half unit lowers a trial by half an LSB, so the held code alone reads that much higher.
+        shift = (figures["offset_after_mv"] - figures[f"trial{held[-1]}_mv"]) / lsb - 0.5
+        text += (f" The unmuted hold reads {shift:+.2f} LSB from the muted trial of the same code "
+                 f"without the half unit.")
+    return [text]
+
+
 def write(out, figures, trouble, failure, cpu):
     lines = [
         "# Calibration co-simulation at tt",
         "",
-        "The whole transistor circuit at tt (kit models, 1.8 V, 27 C) was run with the calibration "
+        "The whole transistor circuit at tt (kit models without mismatch, 1.8 V, 27 C) was run with the calibration "
         "state machine (rtl/seltap_ctrl.sv) in ngspice's d_cosim, with Icarus Verilog through ivlng. "
         "en rises at 50 ns and the state machine runs one calibration. The code is then held, and a "
         "1 mV differential tone at f_LO + 0.5 MHz from a 100 ohm differential source starts at 6 us. "
@@ -82,6 +101,9 @@ def write(out, figures, trouble, failure, cpu):
                   "| Trial | Code | Output |", "|---|---|---|"]
         lines += [f"| {index} | {figures[f'trial{index}_code']:.0f} | {figures[f'trial{index}_mv']:.2f} mV |"
                   for index in trials]
+
+    if abs(figures.get("offset_after_lsb", 0)) > 0.5:
+        lines += ["", *remark(figures)]
 
     if failure or trouble:
         lines += ["", "## Problems", ""]
