@@ -2,7 +2,11 @@
 .include $ROOT/cells/seltap.spice
 .include $ROOT/benches/clocks.inc
 
+.param ripple=0
 .include $ROOT/benches/dut.inc
+
+* core nodes start at V_cm rather than at the floating solution of the operating point
+.ic v(xdut.h_p)=0.3 v(xdut.h_n)=0.3 v(xdut.b_p)=0.3 v(xdut.b_n)=0.3
 
 * two equal tones from a 100 ohm differential source at 0.9 V
 .param arf=0.4m f1={flo+0.5e6} f2={flo+20e6}

@@ -1,7 +1,12 @@
 * supply, bias input, the IP and its output loads, shared by the whole-chain benches
-vsupply vdd 0 {vdd}
+* each bench sets ripple ahead of this file
+vsupply vdd 0 dc {vdd} sin({vdd} {ripple} 1e6)
 vbias_rail nbr 0 {vdd}
 ib nbr nb 20u
+* The source cannot drive its pin above its own rail. Without the clamp an open pin (en low)
+* is pushed to tens of volts.
+dclamp nb nbr dclamp
+.model dclamp d(is=1e-14 n=0.05)
 vibias nb ibias 0
 
 xdut vdd 0 rf_p rf_n lo_p lo_n ph_sa0 ph_sa1 ph_sa2 ph_sa3 ph_sb0 ph_sb1 ph_sb2 ph_sb3
@@ -11,5 +16,6 @@ xdut vdd 0 rf_p rf_n lo_p lo_n ph_sa0 ph_sa1 ph_sa2 ph_sa3 ph_sb0 ph_sb1 ph_sb2 
 cl_p if_p 0 2p
 cl_n if_n 0 2p
 
-* core nodes start at V_cm rather than at the floating solution of the operating point
-.ic v(xdut.h_p)=0.3 v(xdut.h_n)=0.3 v(xdut.b_p)=0.3 v(xdut.b_n)=0.3
+* The SR latch behind dec has a metastable DC solution drawing about 35 uA, which the
+* operating point finds and the transient keeps, so dec starts low.
+.ic v(dec)=0

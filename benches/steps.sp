@@ -2,7 +2,11 @@
 * Muted, as during calibration; `--at unmuted=1` runs the same with the RF connected.
 .include $ROOT/cells/seltap.spice
 .include $ROOT/benches/clocks.inc
+.param ripple=0
 .include $ROOT/benches/dut.inc
+
+* core nodes start at V_cm rather than at the floating solution of the operating point
+.ic v(xdut.h_p)=0.3 v(xdut.h_n)=0.3 v(xdut.b_p)=0.3 v(xdut.b_n)=0.3
 
 * RF inputs at their DC level
 vrf_p rfp_s 0 0.9

@@ -16,6 +16,7 @@ Seltap calibration with the state machine in d_cosim, then a tone, tt
 .include $ROOT/cells/seltap.spice
 
 .include $ROOT/benches/clocks.inc
+.param ripple=0
 .include $ROOT/benches/dut.inc
 
 * enable at ten, tone from ttone; the offset after calibration is taken before the tone

@@ -18,4 +18,10 @@ The bottom plates of the gate coupling capacitors sat on the shared input node, 
 With G_H near f_s C_R, alpha rose from the planned 0.5 to about 0.95, and the 0.35 V DAC step gave an LSB of 1.55 mV at the output (steps bench), so half an LSB alone would take 0.78 mV of the 4 mV offset budget. The step is now 0.147 V for an LSB near 0.65 mV.
 
 ## Comparator decision inverted with the cross pair's wells on their sources
-With the n-wells of the StrongARM's cross-coupled PMOS pair on their own sources, the comparator's decision came out inverted in simulation. The wells now go to vdd.
+With the n-wells of the StrongARM's cross-coupled PMOS pair on their own sources (drain_n and drain_p), the comparator bench's decision came out inverted. The cause was not traced further. The wells now go to vdd, and the rows comparator_plus and comparator_minus hold the sign.
+
+## TA output ripple of 48 mV for 10 mV on vdd
+With R_f = 1 Mohm and C_N = 10 pF, a 10 mV, 1 MHz ripple on vdd gave 48 mV at the TA output (transconductor bench). The PMOS cascode's gate is on vss, so the ripple lands across the input PMOS, whose output conductance turns it into about 20 uA of current ripple, and the R_f loop answers that at 1 MHz only through |1 + j w R_f C_N| = 63. With R_f = 170 kohm and C_N = 3 pF (0.5 us) the ripple is 4.3 mV.
+
+## OTA bias current off after the reference changed
+The OTA's local bias mirrored 10 uA from a w = 2, l = 1 device against the first w = 4, l = 1 reference. When the reference became w = 8, l = 0.5, the mirror device changed to w = 4, l = 0.5 to keep the ratio and the matched lengths.
