@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/seltap.toml
 APT_TOOLS = ngspice:ngspice iverilog:iverilog vvp:iverilog
 
-.PHONY: deps test pytest signoff conversion cosim
+.PHONY: deps test pytest signoff conversion cosim steps floor
 
 # tools from Debian where the machine lacks them, Python packages from PyPI
 deps:
@@ -25,6 +25,20 @@ signoff:
 # the main job: conversion gain, rejection and power of the whole chain at tt
 conversion: deps
 	signoff sim $(CONFIG) conversion --corner tt
+
+# the steps bench at tt, muted and unmuted (design review R3, R4); too long for CI, so it
+# runs from a configuration written into build/, which CI does not run
+steps: deps
+	mkdir -p build
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "steps"\ndeck = "benches/steps.sp"\npost = "python3 -m measure.steps"\nminutes = 40\n'; } > build/steps.toml
+	signoff sim build/steps.toml steps --corner tt --out build/signoff/steps_muted
+	signoff sim build/steps.toml steps --corner tt --at unmuted=1 --out build/signoff/steps_unmuted
+
+# the numerical floor of the supply bench: the same run without ripple (design review R5)
+floor: deps
+	mkdir -p build
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "supply_floor"\ndeck = "benches/supply_floor.sp"\npost = "python3 -m measure.supply --floor --start 1e-6 --stop 2e-6"\nminutes = 40\n'; } > build/floor.toml
+	signoff sim build/floor.toml supply_floor --corner tt --out build/signoff/supply_floor
 
 # runs outside signoff: the co-simulation deck loads the kit models itself
 

@@ -35,21 +35,26 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - Muting by cutting the TA bias changes alpha from 0.51 to 0.22 to 0.44.
      - Blocks offset.
      - Mute by a series switch and a shunt behind the input capacitor, with the TA biased.
-     - Bench ``steps``: output step for one code up, muted and unmuted, row ``alpha_muted``
-       (0.977 at tt with the first DAC step). The recorded d_cosim calibration is ``make cosim``.
+     - Bench ``steps`` (``make steps``, recorded in ``runs/steps_tt.md``): the output step for one
+       code unmuted is 0.99987 of the muted one at tt. The recorded d_cosim calibration is ``make cosim``
+       (``runs/cosim_tt.md``).
    * - R4
      - Gain budget without capacitor corners and parasitics: 31.9 to 32.2 dB at C_x = 80 fF.
      - Degrades margin.
      - Budget at ss_hot with capacitors high; since R10 the history node is loaded by the
        rotating capacitors alone, so C_x no longer enters the gain.
-     - Bench ``steps`` measures G_H from a current step into the history nodes, row
-       ``history_conductance`` (59.6 uS at tt). The extracted core is not drawn yet.
+     - Bench ``steps`` (``make steps``, ``runs/steps_tt.md``) measures G_H from a current step
+       into the history nodes: 59.6 uS at tt, against f_s C_R = 56.3 uS. It is too long for CI and
+       was run at tt only; the other corners and the extracted core are not done.
    * - R5
      - CI took about 290 CPU-minutes, over 120 minutes on two cores.
      - Blocks every row on a smaller machine.
-     - Supply bench of 0.5 us and one period; conversion window 0.6 to 2.6 us; the supply
-       floor is a recorded run, not a CI bench.
-     - CPU time of each bench in ``runs/cpu.md``; the floor in ``runs/supply_floor.md``.
+     - Conversion window 0.6 to 2.6 us. The supply bench needs 1 us of settling (the offset of
+       code 111111 otherwise leaves 0.26 mV at 1 MHz) and one period. The steps bench and the
+       supply floor are recorded runs outside CI.
+     - Each run's time in ``runs/cpu.md``, from the CI run. The whole is over 200 CPU-minutes
+       and stands on the pending list as ``cpu_budget``; the two-core run was not made. The
+       floor (supply bench without ripple, ``benches/supply_floor.sp``) was not rerun on the final cells.
    * - R6
      - The comparator's latch pairs add 1.4 to 2.5 mV of offset, and a plain search leaves a full LSB.
      - Blocks offset.
@@ -62,7 +67,8 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - Blocks offset on silicon.
      - The signs are measured on transistors and held by rows.
      - Rows ``comparator_plus``, ``comparator_minus`` (bench ``comparator``) and ``dac_sign``
-       (bench ``steps``). The planted faults come with the model.
+       (bench ``dac``: +0.86 mV of differential precharge for one code up at tt). The planted
+       faults come with the model.
    * - R8
      - calibration_time printed as a cycle count can't fail.
      - Row not measured as defined.
@@ -81,7 +87,8 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - Blocked gain.
      - Each side's dump node is held at its own history voltage by a unity-gain OTA, so the mixer
        node swings between equal voltages; C_H went from 9 pF to 4.2 pF.
-     - Bench ``steps`` (G_H 59.6 uS) and ``conversion`` (40.2 dB at tt).
+     - Bench ``steps`` (G_H 59.6 uS, ``runs/steps_tt.md``) and ``conversion`` (40.2 dB at tt,
+       38.2 dB at ss_hot).
    * - C1
      - 10 mV of 1 MHz supply ripple is amplified about 60 times at the TA output through R_f C_G.
      - Blocks gain at ss_cold.
@@ -98,4 +105,5 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - The half unit's polarity was undefined; adding in the code's direction leaves the code one LSB low.
      - Blocks offset.
      - The half unit lowers if_p - if_n by half an LSB (one unit on side n) while on.
-     - Row ``half_sign`` (bench ``steps``); the logic bench requires the best code with a perfect comparator.
+     - Row ``half_sign`` (bench ``dac``: -0.53 of a code's step at tt); the logic bench requires
+       the best code with a perfect comparator.
