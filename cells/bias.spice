@@ -32,9 +32,11 @@ xmpc1 vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 xmnc1 vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcbcas vcasn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* V_cm = 40 uA into 7.5 kohm; follows ibias and the resistor, not vdd
-xmpcm vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xrcm vcm vss vss sky130_fd_pr__res_high_po w=1.41 l=32.5
+* V_cm = 400 uA into 750 ohm (with its head); follows ibias and the resistor, not vdd. The resets of the
+* rotating capacitors draw on it while the history nodes charge after en, and at 7.5 kohm
+* that held V_cm 5 mV away for 1.3 us
+xmpcm vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=82.6 ps=92.8
+xrcm vcm vss vss sky130_fd_pr__res_high_po w=1.41 l=2.05
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * DAC step = 20 uA into 7.35 kohm, 0.147 V: an LSB of 0.65 mV at the output with alpha near 0.95

@@ -15,21 +15,23 @@ The mixer node of each side is switched between its history node and a dump node
 
 ## Results
 
-Schematic simulations, typical corner (tt: 1.8 V, 27 C) unless named. Each figure names the bench that made it; run it with `signoff sim signoff/seltap.toml BENCH --corner tt`.
+Schematic simulations. Each figure names the bench that made it; `signoff sim signoff/seltap.toml BENCH --corner CORNER` runs one. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
-| Figure | Value | Specification | Bench |
-|---|---|---|---|
-| Conversion gain at f_LO + 0.5 MHz | 40.2 dB | at least 32 dB | conversion (schematic) |
-| Rejection of f_LO + 20 MHz | 40.4 dB | at least 30 dB | conversion (schematic) |
-| Power | 7.06 mW | at most 12 mW | conversion (schematic) |
-| OTA phase margin | 80 deg | at least 60 deg | stability (schematic) |
-| TA bias loop phase margin | 105 deg | at least 60 deg | stability (schematic) |
-| Noise figure, estimate from .noise | 4.9 dB | at most 10 dB (stretch) | noise (schematic) |
-| Comparator offset sigma, 20 samples | 0.895 mV | at most 1.0 mV (design review) | comparator (schematic) |
-| State machine bench failures | 0 | 0 | logic (RTL) |
-| Unknown outputs after reset | 0 | 0 | logic (RTL) |
+| Figure | tt | Worst corner | Specification | Bench |
+|---|---|---|---|---|
+| Conversion gain at f_LO + 0.5 MHz | 40.2 dB | 38.2 dB (ss_hot) | at least 32 dB | conversion |
+| Rejection of f_LO + 20 MHz | 40.4 dB | 40.4 dB (ss_cold) | at least 30 dB | conversion |
+| Power | 7.06 mW | | at most 12 mW, at tt | conversion |
+| Supply rejection, 10 mV at 1 MHz, worst of 8 mismatch samples | 39.5 dB | | at least 34 dB | supply |
+| OTA phase margin | 80 deg | 73 deg (ff_hot) | at least 60 deg | stability |
+| TA bias loop phase margin | 105 deg | 90 deg (ss_cold) | at least 60 deg | stability |
+| Noise figure, estimate from .noise | 4.7 dB | 5.2 dB (ss_hot) | at most 10 dB (stretch) | noise |
+| Comparator offset sigma, 20 samples | 0.895 mV | | at most 1.0 mV (design review) | comparator |
+| Mute attenuation of an in-band tone | 79 dB | 70 dB (ss_hot) | at least 60 dB (design review) | transconductor |
+| State machine bench failures | 0 | | 0 | logic (RTL) |
+| Unknown outputs after reset | 0 | | 0 | logic (RTL) |
 
-The other rows, and the corners, are in the table that `signoff run` prints, and the rows not met yet are in `signoff/pending` with their reasons.
+The conversion figures come from runs of the conversion bench with the cells of commit 7fa80c0, before the V_cm reference was made ten times stiffer; the rest come from the CI run of commit edf9efe. The whole transistor chain also calibrated at tt with the state machine in d_cosim (`make cosim`, cells of commit 7fa80c0): it found code 31, left -0.44 mV of output offset and raised cal_done 4.82 us after en (`runs/cosim_tt.md`). The rows not met yet, start-up among them, are in `signoff/pending` with their reasons.
 
 ## Using it
 

@@ -25,3 +25,9 @@ With R_f = 1 Mohm and C_N = 10 pF, a 10 mV, 1 MHz ripple on vdd gave 48 mV at th
 
 ## OTA bias current off after the reference changed
 The OTA's local bias mirrored 10 uA from a w = 2, l = 1 device against the first w = 4, l = 1 reference. When the reference became w = 8, l = 0.5, the mirror device changed to w = 4, l = 0.5 to keep the ratio and the matched lengths.
+
+## Conversion runs cut off in CI
+In the first whole CI run the four conversion runs had not finished after the bench's 30-minute limit, with ten simulations sharing eight cores, so gain, rejection and power gave no value. A conversion run takes about 25 minutes alone. The conversion bench's limit is now 120 minutes and the supply and start-up benches' 90.
+
+## Start-up of 1.3 to 1.45 us, V_cm the slowest node
+The same CI run measured 1.30 us at tt, 1.45 us at ss_hot and 1.37 us at ff_hot from en until every self-biased node was within 5 mV, V_cm the last in each, and at ss_cold the TA output was still drifting 3.6 mV at 2 us. V_cm came from 40 uA into 7.5 kohm, and after power-down the history nodes start near 0 V. Every frame the reset of the rotating capacitors draws on V_cm until they have charged, and through 7.5 kohm that pulled V_cm down for over a microsecond. V_cm now comes from 400 uA into 750 ohm.

@@ -6,26 +6,26 @@ The whole transistor circuit at tt (kit models without mismatch, 1.8 V, 27 C) wa
 |---|---|
 | Trim code found | 31 |
 | Output offset before calibration (code 32 with the half unit, muted) | 0.02 mV |
-| Output offset after calibration (unmuted, code held) | -0.86 mV |
-| Output offset after calibration, in DAC steps | -0.53 LSB |
-| DAC step at the output (fit over the six trials) | 1.626 mV |
+| Output offset after calibration (unmuted, code held) | -0.44 mV |
+| Output offset after calibration, in DAC steps | -0.54 LSB |
+| DAC step at the output (fit over the six trials) | 0.826 mV |
 | en to cal_done | 4.821 us |
 | en to the output within half an LSB of its held value | 4.892 us |
-| Conversion gain at f_LO + 0.5 MHz | 39.42 dB |
-| CPU time, one ngspice thread | 69.6 min |
+| Conversion gain at f_LO + 0.5 MHz | 39.46 dB |
+| CPU time, one ngspice thread | 77.4 min |
 
 The search tried these codes, each read over the four frames before its strobe:
 
 | Trial | Code | Output |
 |---|---|---|
 | 1 | 32 | 0.02 mV |
-| 2 | 16 | -25.92 mV |
-| 3 | 24 | -14.00 mV |
-| 4 | 28 | -7.00 mV |
-| 5 | 30 | -3.50 mV |
-| 6 | 31 | -1.75 mV |
+| 2 | 16 | -13.17 mV |
+| 3 | 24 | -7.10 mV |
+| 4 | 28 | -3.55 mV |
+| 5 | 30 | -1.78 mV |
+| 6 | 31 | -0.90 mV |
 
-The held offset is over half an LSB. Without mismatch the chain's own offset is near zero, and code 32 with the half unit lies midway between codes 31 and 32. The first trial read 0.010 LSB there, so the search had to end on one of two codes that are each about half an LSB away. The unmuted hold reads +0.05 LSB from the muted trial of the same code without the half unit.
+The held offset is over half an LSB. Without mismatch the chain's own offset is near zero, and code 32 with the half unit lies midway between codes 31 and 32. The first trial read 0.026 LSB there, so the search had to end on one of two codes that are each about half an LSB away. The unmuted hold reads +0.05 LSB from the muted trial of the same code without the half unit.
 
 ## Command
 
