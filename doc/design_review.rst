@@ -79,7 +79,9 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - Blocks startup.
      - Restart switch across R_f for 16 clk_ctl cycles. The PMOS gate is fed from the bias block
        through 1.5 kohm into 3 pF (4.5 ns) and needs none.
-     - Bench ``startup`` (row ``startup``) with restart driven as the state machine drives it.
+     - Bench ``startup`` (row ``startup``) with restart driven as the state machine drives it:
+       0.53 us at tt. At ss_cold the TA output still drifts at the end of the record, so the row
+       is on the pending list.
    * - R10
      - Mixer node switched at f_LO between the history node and a shared dump at V_cm: its
        capacitance (about 100 fF through C_c) and the TA's output conductance at 900 MHz (about
