@@ -58,3 +58,5 @@ make test         # the project's tests, then signoff run on signoff/seltap.toml
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the design review table and the design failures |
 | runs/ | recorded runs that are too long for CI |
+| cosim/ | the d_cosim deck of `make cosim` |
+| tools/ | the logic benches' runner and the co-simulation's report |
