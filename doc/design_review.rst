@@ -89,7 +89,7 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - Blocked gain.
      - Each side's dump node is held at its own history voltage by a unity-gain OTA, so the mixer
        node swings between equal voltages; C_H went from 9 pF to 4.2 pF.
-     - Bench ``steps`` (G_H 59.6 uS, ``runs/steps_tt.md``) and ``conversion`` (40.2 dB at tt,
+     - Bench ``steps`` (G_H 59.6 uS, ``runs/steps_tt.md``) and ``conversion`` (40.1 dB at tt,
        38.2 dB at ss_hot).
    * - C1
      - 10 mV of 1 MHz supply ripple is amplified about 60 times at the TA output through R_f C_G.

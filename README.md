@@ -19,9 +19,9 @@ Schematic simulations. Each figure names the bench that made it; `signoff sim si
 
 | Figure | tt | Worst corner | Specification | Bench |
 |---|---|---|---|---|
-| Conversion gain at f_LO + 0.5 MHz | 40.2 dB | 38.2 dB (ss_hot) | at least 32 dB | conversion |
-| Rejection of f_LO + 20 MHz | 40.4 dB | 40.4 dB (ss_cold) | at least 30 dB | conversion |
-| Power | 7.06 mW | | at most 12 mW, at tt | conversion |
+| Conversion gain at f_LO + 0.5 MHz | 40.1 dB | 38.2 dB (ss_hot) | at least 32 dB | conversion |
+| Rejection of f_LO + 20 MHz | 40.7 dB | 40.4 dB (ss_cold) | at least 30 dB | conversion |
+| Power | 7.71 mW | | at most 12 mW, at tt | conversion |
 | Supply rejection, 10 mV at 1 MHz, worst of 8 mismatch samples | 39.5 dB | | at least 34 dB | supply |
 | OTA phase margin | 80 deg | 73 deg (ff_hot) | at least 60 deg | stability |
 | TA bias loop phase margin | 105 deg | 90 deg (ss_cold) | at least 60 deg | stability |
@@ -31,7 +31,7 @@ Schematic simulations. Each figure names the bench that made it; `signoff sim si
 | State machine bench failures | 0 | | 0 | logic (RTL) |
 | Unknown outputs after reset | 0 | | 0 | logic (RTL) |
 
-The conversion figures come from runs of the conversion bench with the cells of commit 7fa80c0, before the V_cm reference was made ten times stiffer; the rest come from the CI run of commit edf9efe. The whole transistor chain also calibrated at tt with the state machine in d_cosim (`make cosim`, cells of commit 7fa80c0): it found code 31, left -0.44 mV of output offset and raised cal_done 4.82 us after en (`runs/cosim_tt.md`). The rows not met yet, start-up among them, are in `signoff/pending` with their reasons.
+The conversion figures at tt come from a run of the final cells; those at the other corners from runs with the cells of commit 7fa80c0, before the V_cm reference was made ten times stiffer. The rest come from the CI run of commit edf9efe, which had the same cells as 7fa80c0. The whole transistor chain also calibrated at tt with the state machine in d_cosim (`make cosim`, cells of commit 7fa80c0): it found code 31, left -0.44 mV of output offset and raised cal_done 4.82 us after en (`runs/cosim_tt.md`). The rows not met yet, start-up among them, are in `signoff/pending` with their reasons.
 
 ## Using it
 

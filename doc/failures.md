@@ -3,7 +3,7 @@
 Each failure met while designing, with its cause and fix. Figures are from schematic simulations at tt unless a corner is named.
 
 ## Conversion gain of 25.9 dB with a shared dump node at V_cm
-The first whole-chain run (conversion bench, tt, dump node shared by both sides at V_cm) gave 25.9 dB against 32 dB. A current step into the history nodes measured G_H = 286 uS, where the rotating capacitors account for 56 uS. With the TA taken off the mixer node G_H fell to about 66 uS, so 218 uS came from the mixer node: its capacitance (about 100 fF through the coupling capacitor, against 60 fF planned) and the TA's output conductance at 900 MHz (about 300 uS, against 28 uS planned), both switched between the history node and V_cm at f_LO. Short-channel cascodes cannot give the planned output resistance at 900 MHz. The fix changes the architecture: each side's dump node is held at its own history voltage by a unity-gain OTA, so the mixer node swings between equal voltages and neither term loads the history node. G_H is now 59.6 uS (steps bench), C_H went from 9 pF to 4.2 pF for the 2 MHz pole, and the gain is 40.5 dB (conversion bench with ideal output buffers).
+The first whole-chain run (conversion bench, tt, dump node shared by both sides at V_cm) gave 25.9 dB against 32 dB. A current step into the history nodes measured G_H = 286 uS, where the rotating capacitors account for 56 uS. With the TA taken off the mixer node G_H fell to about 66 uS, so 218 uS came from the mixer node: its capacitance (about 100 fF through the coupling capacitor, against 60 fF planned) and the TA's output conductance at 900 MHz (about 300 uS, against 28 uS planned), both switched between the history node and V_cm at f_LO. Short-channel cascodes cannot give the planned output resistance at 900 MHz. The fix changes the architecture: each side's dump node is held at its own history voltage by a unity-gain OTA, so the mixer node swings between equal voltages and neither term loads the history node. G_H is now 59.6 uS (steps bench), C_H went from 9 pF to 4.2 pF for the 2 MHz pole, and the gain is 40.1 dB at tt (conversion bench).
 
 ## TA current at a third of its target
 Mirroring the TA's PMOS from a plain diode at 20 uA gave 0.54 mA instead of 1.5 mA. The diode ran at V_SD = 0.84 V and the TA's input device at 0.21 V, and at l = 0.15 the output conductance makes that a factor of three. The bias block now has a replica of the TA's input device and cascode at 1/75 of its width, which gives 1.46 mA.
