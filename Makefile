@@ -26,19 +26,20 @@ signoff:
 conversion: deps
 	signoff sim $(CONFIG) conversion --corner tt
 
+# build/BENCH.toml: the configuration with one more bench, benches/BENCH.sp with its post script
+outside_ci = mkdir -p build && { cat $(CONFIG); printf '\n[[bench]]\nname = "$(1)"\ndeck = "benches/$(1).sp"\npost = "$(2)"\nminutes = 40\n'; } > build/$(1).toml
+
 # the steps bench at tt, muted and unmuted (design review R3, R4); too long for CI, so it
 # runs from a configuration written into build/, which CI does not run
 steps: deps
-	mkdir -p build
-	{ cat $(CONFIG); printf '\n[[bench]]\nname = "steps"\ndeck = "benches/steps.sp"\npost = "python3 -m measure.steps"\nminutes = 40\n'; } > build/steps.toml
+	$(call outside_ci,steps,python3 -m measure.steps)
 	signoff sim build/steps.toml steps --corner tt --out build/signoff/steps_muted
 	signoff sim build/steps.toml steps --corner tt --at unmuted=1 --out build/signoff/steps_unmuted
 
 # the numerical floor of the supply bench: the same run without ripple (design review R5)
 floor: deps
-	mkdir -p build
-	{ cat $(CONFIG); printf '\n[[bench]]\nname = "supply_floor"\ndeck = "benches/supply_floor.sp"\npost = "python3 -m measure.supply --floor --start 1e-6 --stop 2e-6"\nminutes = 40\n'; } > build/floor.toml
-	signoff sim build/floor.toml supply_floor --corner tt --out build/signoff/supply_floor
+	$(call outside_ci,supply_floor,python3 -m measure.supply --floor --start 1e-6 --stop 2e-6)
+	signoff sim build/supply_floor.toml supply_floor --corner tt --out build/signoff/supply_floor
 
 # runs outside signoff: the co-simulation deck loads the kit models itself
 

@@ -39,7 +39,7 @@ xmpcm vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 
 xrcm vcm vss vss sky130_fd_pr__res_high_po w=1.41 l=2.05
 xccm vcm vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
-* DAC step = 20 uA into 7.35 kohm, 0.147 V: an LSB of 0.65 mV at the output with alpha near 0.95
+* DAC step = 20 uA into 7.35 kohm, 0.147 V: about 0.83 mV per code at the output with alpha near 0.95
 xmpst vstep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xrst vstep vss vss sky130_fd_pr__res_high_po w=0.69 l=15.6
 xcst vstep vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85

@@ -15,7 +15,7 @@ With the PMOS reference at l = 1, its V_SG of 1.37 V left the NMOS mirror below 
 The bottom plates of the gate coupling capacitors sat on the shared input node, and with the mute switch and a 5 pF input capacitor only 86 percent of the pin voltage reached the TA. The bottom plates moved to the gates, where they divide against 10 pF, and the input capacitor went to 10 pF.
 
 ## DAC step too large once G_H fell
-With G_H near f_s C_R, alpha rose from the planned 0.5 to about 0.95, and the 0.35 V DAC step gave an LSB of 1.55 mV at the output (steps bench), so half an LSB alone would take 0.78 mV of the 4 mV offset budget. The step is now 0.147 V for an LSB near 0.65 mV.
+With G_H near f_s C_R, alpha rose from the planned 0.5 to about 0.95, and the 0.35 V DAC step gave an LSB of 1.55 mV at the output (steps bench), so half an LSB alone would take 0.78 mV of the 4 mV offset budget. The step is now 0.147 V, which gives 0.84 mV per code at the output (steps bench, tt, schematic) instead of the planned 0.65 mV, so half an LSB takes 0.42 mV of the budget.
 
 ## Comparator decision inverted with the cross pair's wells on their sources
 With the n-wells of the StrongARM's cross-coupled PMOS pair on their own sources (drain_n and drain_p), the comparator bench's decision came out inverted. The cause was not traced further. The wells now go to vdd, and the rows comparator_plus and comparator_minus hold the sign.
