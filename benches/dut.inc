@@ -4,9 +4,10 @@ vsupply vdd 0 dc {vdd} sin({vdd} {ripple} 1e6)
 vbias_rail nbr 0 {vdd}
 ib nbr nb 20u
 * The source cannot drive its pin above its own rail. Without the clamp an open pin (en low)
-* is pushed to tens of volts.
+* is pushed to tens of volts. eg=0 and xti=0 keep its leakage at 1e-14 A at every temperature:
+* with the default eg and n=0.05 it grows by about 1e64 at 85 C and ties ibias to the rail.
 dclamp nb nbr dclamp
-.model dclamp d(is=1e-14 n=0.05)
+.model dclamp d(is=1e-14 n=0.05 eg=0 xti=0)
 vibias nb ibias 0
 
 xdut vdd 0 rf_p rf_n lo_p lo_n ph_sa0 ph_sa1 ph_sa2 ph_sa3 ph_sb0 ph_sb1 ph_sb2 ph_sb3

@@ -31,3 +31,6 @@ In the first whole CI run the four conversion runs had not finished after the be
 
 ## Start-up of 1.3 to 1.45 us, V_cm the slowest node
 The same CI run measured 1.30 us at tt, 1.45 us at ss_hot and 1.37 us at ff_hot from en until every self-biased node was within 5 mV, V_cm the last in each, and at ss_cold the TA output was still drifting 3.6 mV at 2 us. V_cm came from 40 uA into 7.5 kohm, and after power-down the history nodes start near 0 V. Every frame the reset of the rotating capacitors draws on V_cm until they have charged, and through 7.5 kohm that pulled V_cm down for over a microsecond. V_cm now comes from 400 uA into 750 ohm.
+
+## Gain of 15.7 dB at ff_hot from the bench's bias clamp
+The CI run of commit 8786f4f measured 15.7 dB of conversion gain at ff_hot, where the same cells give 40.1 dB. The cause was in the benches, not the cells: the diode that keeps the bias source's pin from rising above its rail had n = 0.05 and the default band gap, so its saturation current scales by exp(eg / (n V_T) (T / T_nom - 1)), about 1e64 at 85 C (9e50 A in a one-diode run), and it tied ibias to the rail at the hot corners. The model now has eg = 0 and xti = 0, so its leakage stays 1e-14 A; conversion then gives 40.1 dB at ff_hot and 37.2 dB at ss_hot (signoff sim, schematic).
