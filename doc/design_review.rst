@@ -54,7 +54,8 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
        supply floor are recorded runs outside CI.
      - Each run's time in ``runs/cpu.md``, from the CI run. The whole is over 200 CPU-minutes
        and stands on the pending list as ``cpu_budget``; the two-core run was not made. The
-       floor (supply bench without ripple, ``benches/supply_floor.sp``) was not rerun on the final cells.
+       floor (supply bench without ripple, ``make floor``, cells of commit 0565952) is 0.0017 mV at
+       tt, under the 0.02 mV that the supply budget allows.
    * - R6
      - The comparator's latch pairs add 1.4 to 2.5 mV of offset, and a plain search leaves a full LSB.
      - Blocks offset.
@@ -80,8 +81,7 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - Restart switch across R_f for 16 clk_ctl cycles. The PMOS gate is fed from the bias block
        through 1.5 kohm into 3 pF (4.5 ns) and needs none.
      - Bench ``startup`` (row ``startup``) with restart driven as the state machine drives it:
-       0.53 us at tt. At ss_cold the TA output still drifts at the end of the record, so the row
-       is on the pending list.
+       0.53 us at tt and 0.84 us at ss_cold, the worst corner (CI run of commit 0565952).
    * - R10
      - Mixer node switched at f_LO between the history node and a shared dump at V_cm: its
        capacitance (about 100 fF through C_c) and the TA's output conductance at 900 MHz (about
@@ -90,14 +90,16 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - Each side's dump node is held at its own history voltage by a unity-gain OTA, so the mixer
        node swings between equal voltages; C_H went from 9 pF to 4.2 pF.
      - Bench ``steps`` (G_H 59.6 uS, ``runs/steps_tt.md``) and ``conversion`` (40.1 dB at tt,
-       38.2 dB at ss_hot).
+       38.2 dB at ss_hot, CI run of commit 0565952).
    * - C1
      - 10 mV of 1 MHz supply ripple is amplified about 60 times at the TA output through R_f C_G.
      - Blocks gain at ss_cold.
      - The PMOS gate follows vdd through 1.5 kohm from a vdd-referenced replica, and the NMOS
        gate carries the R_f loop with R_f C_N = 0.5 us (170 kohm, 3 pF).
      - Bench ``transconductor``, row ``ta_supply_ripple``: 4.3 mV at the TA output for 10 mV on
-       vdd at tt, 7.3 mV at ss_hot.
+       vdd at tt, 7.3 mV at ss_hot. Bench ``conversion`` with the 10 mV ripple on vdd
+       (``--at ripple=10m``, outside CI): 40.10 dB at tt (cells of commit fd726d1) and 40.18 dB at
+       ss_cold (commit 0565952), against 40.14 dB and 40.25 dB without it in the CI run of 0565952.
    * - C2
      - A shunt across the RF pins leaves 2.4 mV of a 1 mV in-band tone at the comparator.
      - Blocks offset.

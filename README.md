@@ -24,14 +24,16 @@ Schematic simulations. Each figure names the bench that made it; `signoff sim si
 | Power | 7.71 mW | | at most 12 mW, at tt | conversion |
 | Supply rejection, 10 mV at 1 MHz, worst of 8 mismatch samples | 39.5 dB | | at least 34 dB | supply |
 | OTA phase margin | 80 deg | 73 deg (ff_hot) | at least 60 deg | stability |
-| TA bias loop phase margin | 105 deg | 90 deg (ss_cold) | at least 60 deg | stability |
+| TA bias loop phase margin | 105 deg | 96 deg (ss_cold) | at least 60 deg | stability |
+| Start-up, en to every self-biased node within 5 mV | 0.53 us | 0.84 us (ss_cold) | at most 1 us | startup |
 | Noise figure, estimate from .noise | 4.7 dB | 5.2 dB (ss_hot) | at most 10 dB (stretch) | noise |
 | Comparator offset sigma, 20 samples | 0.895 mV | | at most 1.0 mV (design review) | comparator |
 | Mute attenuation of an in-band tone | 79 dB | 70 dB (ss_hot) | at least 60 dB (design review) | transconductor |
+| TA output ripple for 10 mV at 1 MHz on vdd | 4.3 mV | 7.3 mV (ss_hot) | at most 20 mV (design review) | transconductor |
 | State machine bench failures | 0 | | 0 | logic (RTL) |
 | Unknown outputs after reset | 0 | | 0 | logic (RTL) |
 
-The conversion figures at tt come from a run of the final cells; those at the other corners from runs with the cells of commit 7fa80c0, before the V_cm reference was made ten times stiffer. The rest come from the CI run of commit edf9efe, which had the same cells as 7fa80c0. The whole transistor chain also calibrated at tt with the state machine in d_cosim (`make cosim`, cells of commit 7fa80c0): it found code 31, left -0.44 mV of output offset and raised cal_done 4.82 us after en (`runs/cosim_tt.md`). The rows not met yet, start-up among them, are in `signoff/pending` with their reasons.
+Every figure in the table comes from the CI run of commit 0565952 (`.ci/run` in a fresh clone), which ended `SIGNOFF OPEN`: every row of the transistor circuit was met, and what stays open is on `signoff/pending`. The whole transistor chain also calibrated at tt with the state machine in d_cosim (`make cosim`, cells of commit 7fa80c0, before the bias input and V_cm were changed): it found code 31, left -0.44 mV of output offset and raised cal_done 4.82 us after en (`runs/cosim_tt.md`). Not built yet, and so on the pending list: the real-number model with its calibration rows, the drawn core, the logic flow, the datasheet, the planted faults, and a CI within its CPU budget (`runs/cpu.md`).
 
 ## Using it
 
