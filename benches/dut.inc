@@ -3,9 +3,10 @@
 vsupply vdd 0 dc {vdd} sin({vdd} {ripple} 1e6)
 vbias_rail nbr 0 {vdd}
 ib nbr nb 20u
-* The source cannot drive its pin above its own rail. Without the clamp an open pin (en low)
-* is pushed to tens of volts. eg=0 and xti=0 keep its leakage at 1e-14 A at every temperature:
-* with the default eg and n=0.05 it grows by about 1e64 at 85 C and ties ibias to the rail.
+* The source cannot drive its pin above its own rail. Without the clamp the ideal source pushes
+* the pin as high as it takes, which hid a bias input that could not pass 20 uA at ss_cold.
+* eg=0 and xti=0 keep its leakage at 1e-14 A at every temperature: with the default eg and
+* n=0.05 it grows by about 1e64 at 85 C and ties ibias to the rail.
 dclamp nb nbr dclamp
 .model dclamp d(is=1e-14 n=0.05 eg=0 xti=0)
 vibias nb ibias 0
