@@ -36,4 +36,4 @@ The same CI run measured 1.30 us at tt, 1.45 us at ss_hot and 1.37 us at ff_hot 
 The CI run of commit 8786f4f measured 15.7 dB of conversion gain at ff_hot, where the same cells give 40.1 dB. The cause was in the benches, not the cells: the diode that keeps the bias source's pin from rising above its rail had n = 0.05 and the default band gap, so its saturation current scales by exp(eg / (n V_T) (T / T_nom - 1)), about 1e64 at 85 C (9e50 A in a one-diode run), and it tied ibias to the rail at the hot corners. The model now has eg = 0 and xti = 0, so its leakage stays 1e-14 A; conversion then gives 40.1 dB at ff_hot and 37.2 dB at ss_hot (signoff sim, schematic, cells of commit 8786f4f), and 38.2 dB at ss_hot once the bias input below was mended (CI run of commit 0565952).
 
 ## Bias starved at ss_cold by the ibias switch
-With the bench's clamp in place, conversion at ss_cold drew 2.3 mW and V_cm sat at 0.11 V instead of 0.3 V, and in a 4 us start-up run vbpt took 1.5 us to fall (signoff sim, schematic, 10 mV of supply ripple on the conversion run). Only 6.8 uA of the 20 uA reached the bias block. The input passed through an NMOS switch whose gate was at vdd and whose source sat at the diode's V_GS of about 0.8 V, which leaves no overdrive at ss_cold with the body effect, so the pin rose to the clamp. Before the clamp, the ideal bench source pushed the pin as high as it took, which hid the fault. The pin now goes straight to the diode, and in power-down an NMOS sinks the pin's current and holds the mirror gates low. The starved bias was also why the TA output still drifted at 2 us at ss_cold. In the CI run of commit 0565952 start-up takes 0.84 us at ss_cold and conversion gives 40.3 dB there.
+With the bench's clamp in place, conversion at ss_cold drew 2.3 mW and V_cm sat at 0.11 V instead of 0.3 V, and in a start-up run vbpt took 1.5 us to fall (schematic, cells of commit fd726d1; the conversion bench by signoff sim at ss_cold with 10 mV of supply ripple, and the start-up deck lengthened to 4 us and run by hand). Only 6.8 uA of the 20 uA reached the bias block. The input passed through an NMOS switch whose gate was at vdd and whose source sat at the diode's V_GS of about 0.8 V, which leaves no overdrive at ss_cold with the body effect, so the pin rose to the clamp. Before the clamp, the ideal bench source pushed the pin as high as it took, which hid the fault. The pin now goes straight to the diode, and in power-down an NMOS sinks the pin's current and holds the mirror gates low. The starved bias was also why the TA output still drifted at 2 us at ss_cold. In the CI run of commit 0565952 start-up takes 0.84 us at ss_cold and conversion gives 40.3 dB there.
