@@ -41,6 +41,32 @@ floor: deps
 	$(call outside_ci,supply_floor,python3 -m measure.supply --floor --start 1e-6 --stop 2e-6)
 	signoff sim build/supply_floor.toml supply_floor --corner tt --out build/signoff/supply_floor
 
+# crossed corners (design review R16): the short benches at the corners of
+# benches/crossed_corners.toml, outside CI, two simulations at a time
+CROSSED_CORNERS = $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossed_corners.toml)
+CROSSED_BENCHES = transconductor op stability comparator dac noise
+CROSSED_RUNS = $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).status))
+
+.PHONY: crossed crossed_runs
+crossed: deps
+	mkdir -p build && cat $(CONFIG) benches/crossed_corners.toml > build/crossed.toml
+	rm -rf build/crossed
+	$(MAKE) -j2 crossed_runs
+	$(PYTHON) tools/crossed_corners.py build/crossed.toml build/crossed \
+		--corners $(CROSSED_CORNERS) --benches $(CROSSED_BENCHES) > build/crossed/table.md
+	cat build/crossed/table.md
+
+crossed_runs: $(CROSSED_RUNS)
+
+# A missed row exits 1 like a crash, so the status is kept and tools/crossed_corners.py
+# tells them apart. Log and CPU time sit beside the run's folder, which signoff empties.
+# --samples 0 leaves out the comparator's mismatch row.
+build/crossed/%.status:
+	mkdir -p build/crossed/$*
+	/usr/bin/time -f "%U %S" -o build/crossed/$*.cpu signoff sim build/crossed.toml $(notdir $*) \
+		--corner $(patsubst %/,%,$(dir $*)) --samples 0 --out build/crossed/$* > build/crossed/$*.log 2>&1; \
+		echo $$? > $@
+
 # runs outside signoff: the co-simulation deck loads the kit models itself
 
 ROOT := $(CURDIR)
