@@ -12,22 +12,25 @@ xdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 p
 
 * first stage, 50 uA
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=105.8 ps=125.8
-* l=0.18 balances the tail headroom at ss_cold and 0.44 V against the
-* pair's own drain margin at ff_hot and 0.2 V
-xinp first inp tail tail sky130_fd_pr__pfet_01v8 w=50 l=0.18 nf=10 ad=14.5 as=14.5 pd=55.8 ps=65.8
-xinn mirror inn tail tail sky130_fd_pr__pfet_01v8 w=50 l=0.18 nf=10 ad=14.5 as=14.5 pd=55.8 ps=65.8
+* Sized for offset: a dump OTA's offset reaches the output G_HD/G_R (about 3.5) times over,
+* and the offset before trim must stay inside the DAC's range. Pair and load each gave about
+* 2.5 mV sigma at 9 um2; 50 and 64 um2 bring the OTA to 1.3 mV. l=0.5 leaves the tail 95 mV
+* at ss_cold, and the pair 0.44 V at ff_hot.
+xinp first inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 pd=105.8 ps=125.8
+xinn mirror inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 pd=105.8 ps=125.8
 * near weak inversion for a low drain voltage on the pair
-xload_d mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
-xload first mirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16
+xload_d mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=50.32
+xload first mirror vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=50.32
 
 * second stage, 100 uA
 * driver at the load's current density, so its Vgs equals the mirror's
 xdrive out first vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=68.64 ps=84.64
 xsource out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=58 as=58 pd=211.6 ps=231.6
 
-* Miller compensation, about 1.15 pF, with a 1.9 kohm nulling resistor
-xzero first zero vss sky130_fd_pr__res_high_po w=0.69 l=3
-xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* Miller compensation, about 1.5 pF, with a 3.2 kohm nulling resistor whose zero sits near
+* the unity-gain frequency: the larger load gates put the mirror pole near 100 MHz
+xzero first zero vss sky130_fd_pr__res_high_po w=0.69 l=5
+xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 * estimate: bottom plate to substrate, 12.4 aF/um2 of metal3 plus fringe
-cbottom_miller out vss 12f
+cbottom_miller out vss 16f
 .ends
