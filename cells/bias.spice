@@ -27,10 +27,11 @@ xoff_t vbpt en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * decoupled to vdd, so the TA's PMOS gates follow supply ripple and hold their current
 xcbpt vbpt vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* vcasn: a long narrow diode at 20 uA sits about 0.3 V above the TA cascode's V_GS,
-* and tracks the NMOS threshold with it
+* vcasn: a long narrow diode at 20 uA sits about 0.25 V above the TA cascode's V_GS,
+* and tracks the NMOS threshold with it. At w=0.42 its source xmpc1 had 16 mV above V_DSAT
+* at ss_hot; w=0.5 gives it 89 mV and still leaves the TA's NMOS input 93 mV at ff_hot.
 xmpc1 vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmnc1 vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmnc1 vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcbcas vcasn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * V_cm = 400 uA into 750 ohm (with its head); follows ibias and the resistor, not vdd. The resets of the

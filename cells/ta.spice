@@ -32,8 +32,10 @@ cbot_cg gp vss 45f
 xrbp vbpt gp vss sky130_fd_pr__res_high_po w=0.69 l=3.2
 
 * input pair: about 14 mS each at 1.5 mA in tt
+* The output sits at the NMOS V_GS, through R_f. At w=150 that left the PMOS cascode 17 mV
+* above V_DSAT at ff_hot; w=300 lowers V_GS and gives it 63 mV.
 xmp dp gp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=20 ad=43.5 as=47.8 pd=156 ps=171
-xmn dn gn vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=10 ad=21.8 as=26.1 pd=77.9 ps=93.5
+xmn dn gn vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=20 ad=43.6 as=52.2 pd=156 ps=187
 
 * narrow cascodes: their drains are part of the mixer node's capacitance
 * the PMOS cascode's gate is on vss: its V_SG of about 1.2 V leaves the input 0.4 V or more
