@@ -152,5 +152,30 @@ print bias_mn2_vmargin bias_mn2_ua bias_mpt_vmargin bias_mpt_ua bias_mptc_vmargi
 print bias_mpc1_vmargin bias_mpc1_ua bias_mnc1_vmargin bias_mnc1_ua bias_mpcm_vmargin bias_mpcm_ua
 print bias_mpst_vmargin bias_mpst_ua ta_mn_vmargin ta_mn_ua ta_mnc_vmargin ta_mnc_ua
 print ta_mp_vmargin ta_mp_ua ta_mpc_vmargin ta_mpc_ua
+
+* smallest V_DS - V_DSAT of the devices that must stay saturated
+* diodes, switches and latch devices are left out
+let saturated = vector(19)
+let saturated[0] = ota_ref_p_vmargin
+let saturated[1] = ota_sink_vmargin
+let saturated[2] = ota_tail_vmargin
+let saturated[3] = ota_inp_vmargin
+let saturated[4] = ota_inn_vmargin
+let saturated[5] = ota_load_vmargin
+let saturated[6] = ota_drive_vmargin
+let saturated[7] = ota_source_vmargin
+let saturated[8] = bias_mn1_vmargin
+let saturated[9] = bias_mn2_vmargin
+let saturated[10] = bias_mpt_vmargin
+let saturated[11] = bias_mptc_vmargin
+let saturated[12] = bias_mpc1_vmargin
+let saturated[13] = bias_mpcm_vmargin
+let saturated[14] = bias_mpst_vmargin
+let saturated[15] = ta_mn_vmargin
+let saturated[16] = ta_mnc_vmargin
+let saturated[17] = ta_mp_vmargin
+let saturated[18] = ta_mpc_vmargin
+let saturated_margin_mv = 1e3*vecmin(saturated)
+print saturated_margin_mv
 .endc
 .end
