@@ -77,6 +77,24 @@ rta_hold_p ta_h_p vcm 1g
 rta_hold_n ta_h_n vcm 1g
 * bench-only 1 Gohm gives the history nodes their DC, as the rotating capacitors do
 
+* ---------------------------------------------------------------------------
+* Dump OTA part: the p side's dump OTA in unity gain from its history node, with
+* LOB held high, so that its load is the dump capacitor, the mixer node and the
+* TA's output through C_c, as for half of every LO cycle. Tian injection at its
+* inverting input, as for the output OTA.
+* ---------------------------------------------------------------------------
+vdm_h dm_h 0 0.3
+vdm_rf dm_rf_s 0 0.9
+rdm_rf dm_rf_s dm_rf 50
+vdm_lo_p dm_lo_p 0 0
+vdm_lo_n dm_lo_n 0 {vdd}
+vdm_dump_n dm_dump_n 0 0.3
+xdm_ta dm_rf dm_x_p dm_gn dm_gn vbpt vcasn ta_restart ta_mute vdd 0 ta
+xdm_mix dm_lo_p dm_lo_n dm_x_p dm_x_n dm_h dm_h dm_dump_p dm_dump_n vdd 0 mixer
+xdm_ota dm_h dm_fb dm_dump_p ota_vbp vdd 0 ota
+vdm_inject dm_fb dm_dump_p dc 0 ac 0
+idm_inject 0 dm_fb dc 0 ac 0
+
 .control
 set num_threads=1
 
@@ -140,5 +158,23 @@ let ta_loop = -1/(1 - 1/(2*(ta_a*ta_d - ta_b*ta_c) + ta_b + ta_c))
 wrdata ta_loop.txt ta_loop
 let ta_dc_loop_gain_db = db(mag(ta_loop[0]))
 print ta_dc_loop_gain_db
+alter ita_inject acmag=0
+
+* dump OTA: Tian's two injections
+alter vdm_inject acmag=1
+ac dec 50 1k 10g
+set dump_voltage_run = $curplot
+alter vdm_inject acmag=0
+alter idm_inject acmag=1
+ac dec 50 1k 10g
+set dump_current_run = $curplot
+let dump_a = {$dump_voltage_run}.i(vdm_inject)
+let dump_b = {$dump_voltage_run}.v(dm_fb)
+let dump_c = {$dump_current_run}.i(vdm_inject)
+let dump_d = {$dump_current_run}.v(dm_fb)
+let dump_loop = -1/(1 - 1/(2*(dump_a*dump_d - dump_b*dump_c) + dump_b + dump_c))
+wrdata dump_loop.txt dump_loop
+let dump_dc_loop_gain_db = db(mag(dump_loop[0]))
+print dump_dc_loop_gain_db
 .endc
 .end
