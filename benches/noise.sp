@@ -17,8 +17,18 @@ xta rf x gn gn vbpt vcasn off off vdd 0 ta
 
 * the history node: a 0 V source on V_cm, whose current is the output
 vsense x xh 0
-vh xh 0 0.3
+vh xh 0 dc 0.3 ac 0
 hout nout 0 vsense 1
+
+* One OTA in unity gain, whose output noise is its input-referred noise. The dump OTA's
+* reaches H through the charge that the mixer node carries, the output OTA's adds at the output.
+vota_in ota_in 0 dc 0.3 ac 1
+xota ota_in ota_out ota_out vbp vdd 0 ota
+cota ota_out 0 2p
+
+* one rotating capacitor, for C_R at the corner
+vcr cr 0 dc 0.3 ac 0
+xcr cr 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 .control
 set num_threads=1
@@ -32,5 +42,18 @@ foreach f 0.5e6 899.5e6 900.5e6 2699.5e6 2700.5e6 4499.5e6 4500.5e6 6299.5e6 630
   wrdata noise.txt onoise_spectrum inoise_spectrum
   destroy all
 end
+set noappendwrite
+noise v(ota_out) vota_in lin 1 0.5e6 0.5e6
+wrdata ota_noise.txt onoise_spectrum
+destroy all
+
+* mixer node admittance at f_LO, and C_R
+alter vrf acmag=0
+alter vh acmag=1
+alter vcr acmag=1
+ac lin 1 900e6 900e6
+let cx = mag(i(vsense))/(2*pi*frequency)
+let cr = -imag(i(vcr))/(2*pi*frequency)
+wrdata network.txt cx cr
 .endc
 .end

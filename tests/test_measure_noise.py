@@ -26,6 +26,15 @@ def write_case(folder, gain, added, extra_rows=True):
     inoise = onoise / gain
     write_wrdata(folder / "noise.txt", "frequency", freqs,
                  {"noise1.onoise_spectrum": onoise, "noise1.inoise_spectrum": inoise})
+    write_network(folder)
+
+
+def write_network(folder, c_r=0.0, c_x=0.0, ota=0.0):
+    """C_R, the mixer node's capacitance and the OTA's noise (V/rtHz); zeros stand for 'none'."""
+    tiny = 1e-40
+    write_wrdata(folder / "network.txt", "frequency", [900e6],
+                 {"cx": np.array([complex(c_x or tiny, 0)]), "cr": np.array([complex(c_r or tiny, 0)])})
+    write_wrdata(folder / "ota_noise.txt", "frequency", [0.5e6], {"onoise_spectrum": [ota or tiny]})
 
 
 def figures_for(folder, capsys, *extra):
@@ -52,12 +61,40 @@ def test_band_weights(tmp_path, capsys):
     assert figures_for(tmp_path, capsys)["nf_db"] == pytest.approx(10 * np.log10(factor), abs=1e-4)
 
 
-def test_extra_density(tmp_path, capsys):
+def test_network_terms(tmp_path, capsys):
     write_case(tmp_path, 10.0, 0.0)
     _, weights = bands()
-    extra = 100.0 * SOURCE * weights.sum()
-    figures = figures_for(tmp_path, capsys, "--extra", str(extra))
+    source = 100.0 * SOURCE * weights.sum()
+
+    # C_R alone: 4 k T f_s C_R, here equal to the source's share, so 3 dB
+    c_r = source / (4 * BOLTZMANN * KELVIN * 112.5e6)
+    write_network(tmp_path, c_r=c_r)
+    figures = figures_for(tmp_path, capsys, "--rs", "100")
     assert figures["nf_db"] == pytest.approx(10 * np.log10(2), abs=1e-4)
+    assert figures["sampling_pa2hz"] == pytest.approx(1e24 * source, rel=1e-5)
+
+    # OTA noise through the mixer node (f_LO C_x) and through G_H (f_s C_R), in both orders
+    for c_x, share in ((1e-13, "dump_ota_pa2hz"), (4e-13, "dump_ota_pa2hz")):
+        ota = np.sqrt(source) / (900e6 * c_x)
+        write_network(tmp_path, c_r=1e-18, c_x=c_x, ota=ota)
+        figures = figures_for(tmp_path, capsys)
+        assert figures[share] == pytest.approx(1e24 * source, rel=1e-5)
+        assert figures["output_ota_pa2hz"] == pytest.approx(1e24 * (112.5e6 * 1e-18 * ota) ** 2, rel=1e-5)
+        assert figures["nf_db"] == pytest.approx(10 * np.log10(2), abs=1e-3)
+
+
+def test_network_inputs_fail(tmp_path):
+    write_case(tmp_path, 10.0, 0.0)
+    (tmp_path / "network.txt").unlink()
+    with pytest.raises(MeasureError, match="missing file"):
+        noise.main(["--dir", str(tmp_path), "--temp-c", "27"])
+    write_network(tmp_path)
+    write_wrdata(tmp_path / "network.txt", "frequency", [900e6, 901e6], {"cx": [1e-13, 1e-13], "cr": [5e-13, 5e-13]})
+    with pytest.raises(MeasureError, match="2 rows of c"):
+        noise.main(["--dir", str(tmp_path), "--temp-c", "27"])
+    write_wrdata(tmp_path / "network.txt", "frequency", [900e6], {"cx": [-1e-13], "cr": [5e-13]})
+    with pytest.raises(MeasureError, match="positive"):
+        noise.main(["--dir", str(tmp_path), "--temp-c", "27"])
 
 
 def test_temperature_from_environment(tmp_path, capsys, monkeypatch):
