@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/seltap.toml
 APT_TOOLS = ngspice:ngspice iverilog:iverilog vvp:iverilog
 
-.PHONY: deps test pytest signoff conversion cosim steps floor
+.PHONY: deps test pytest signoff conversion cosim steps floor history
 
 # tools from Debian where the machine lacks them, Python packages from PyPI
 deps:
@@ -66,6 +66,15 @@ build/crossed/%.status:
 	/usr/bin/time -f "%U %S" -o build/crossed/$*.cpu signoff sim build/crossed.toml $(notdir $*) \
 		--corner $(patsubst %/,%,$(dir $*)) --samples 0 --out build/crossed/$* > build/crossed/$*.log 2>&1; \
 		echo $$? > $@
+
+# G_H, the history pole and the dump OTA's offset transfer on the whole chain at the four
+# corners (design review R11, R17), about 9 CPU-minutes each, recorded in runs/history.md
+history: deps
+	$(call outside_ci,history,python3 -m measure.history)
+	for corner in tt ss_cold ss_hot ff_hot; do \
+		signoff sim build/history.toml history --corner $$corner --out build/signoff/history_$$corner \
+			> build/history_$$corner.log 2>&1 & done; wait
+	cat build/history_*.log
 
 # runs outside signoff: the co-simulation deck loads the kit models itself
 
