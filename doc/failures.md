@@ -37,3 +37,18 @@ The CI run of commit 8786f4f measured 15.7 dB of conversion gain at ff_hot, wher
 
 ## Bias starved at ss_cold by the ibias switch
 With the bench's clamp in place, conversion at ss_cold drew 2.3 mW and V_cm sat at 0.11 V instead of 0.3 V, and in a start-up run vbpt took 1.5 us to fall (schematic, cells of commit fd726d1; the conversion bench by signoff sim at ss_cold with 10 mV of supply ripple, and the start-up deck lengthened to 4 us and run by hand). Only 6.8 uA of the 20 uA reached the bias block. The input passed through an NMOS switch whose gate was at vdd and whose source sat at the diode's V_GS of about 0.8 V, which leaves no overdrive at ss_cold with the body effect, so the pin rose to the clamp. Before the clamp, the ideal bench source pushed the pin as high as it took, which hid the fault. The pin now goes straight to the diode, and in power-down an NMOS sinks the pin's current and holds the mirror gates low. The starved bias was also why the TA output still drifted at 2 us at ss_cold. In the CI run of commit 0565952 start-up takes 0.84 us at ss_cold and conversion gives 40.3 dB there.
+
+## Offset before trim beyond the DAC's range
+In the first circuit's CI run the supply bench's eight mismatch samples at code 111111 read output offsets of 5 to 39 mV where the code alone gives about 26 mV. Each dump OTA's offset reaches the history node G_HD/G_R times over, 2.3 at tt and 3.8 at ff_hot (`make history`), and the OTA had 3.55 mV of offset sigma (bench `ota`, 20 samples), about half from its 9 um2 input pair and half from its near-weak-inversion NMOS load. The pair is now 50 um2 per device at l = 0.5 and the load 64 um2 at l = 2, which gives 1.33 mV. The larger load gates put the mirror pole near 100 MHz and the phase margin fell to 55 deg at ff_hot (bench `stability`), so the Miller capacitor went from 1.15 to 1.5 pF and the nulling resistor from 1.9 to 3.2 kohm, which puts its zero near the crossover: 75 deg at ff_hot.
+
+## History pole at 1.5 MHz
+With C_H = 4.2 pF the history pole of the whole chain sat at 1.50 MHz at tt and 1.43 MHz at ff_hot (`make history`), against 2 MHz. Beside its drawn C_H the history node carries about 1.5 pF, mostly the TA's 2 pF coupling capacitor, whose TA side the R_f loop holds still at the IF while the mixer node follows H, and the rest the dump OTA's lag behind H. C_H is now 2.7 pF (five units and a fraction), which gives 2.00 MHz at tt and 1.87 to 2.07 MHz over the corners.
+
+## Offset transfer of 14 mV for a 1 mV threshold shift
+The first history runs at ss_cold, ss_hot and ff_hot moved the dump OTA's output by 12 to 14 mV where 1 mV was applied. The bench set the input device's delvto to 1 mV, but the kit's ss and ff corners set delvto on every device themselves (13 mV on that device at ff), so the alter replaced the corner's shift instead of adding to it. The bench now reads the device's delvto and adds 1 mV.
+
+## TA cascode and vcasn source at the edge of saturation
+The operating-point bench put the TA's PMOS cascode 17 mV above V_DSAT at ff_hot, and 4 mV below it at ff, 1.62 V, 85 C (`make crossed`). The cascode's gate is on vss and the TA output sits at the NMOS input's V_GS through R_f, so the margin is about the cascode's threshold less that V_GS. The NMOS input went from w = 150 to 300, which lowers its V_GS: 59 mV at ff_hot and 36 mV at the crossed corner. The vcasn source had 16 mV at ss_hot, and its diode went from w = 0.42 to 0.5: 89 mV.
+
+## Bias replica's cascode in triode
+The cascode of the TA's PMOS replica in the bias block is in triode at tt, ss_hot and ff_hot (-541 mV at ff_hot). With its gate on vss and its drain on vbpt, the margins of the TA's input and the replica's cascode add up to V_SG - 2 V_DSAT of the replica, which is negative at ff_hot whatever the cascode's gate voltage. Three attempts are recorded in `runs/saturation_margin.md`, and the row `saturation_margin` stays unmet with that figure.
