@@ -2,14 +2,25 @@
 .subckt core h_p h_n b_p b_n d_p d_n vcm sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3 share0 share1 reset0 reset1 pre0 pre1 vss
 
 * side p
-* c_h = 4.2 pF sets the history pole near 2 MHz with G_H near f_s*c_r; bottom plates on vss throughout
-xch_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=45.67 l=45.67
-* c_b = 2.48 pF puts the buffer pole at 2 MHz
-xcb_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=35.06 l=35.06
-cwire_hp h_p vss 20f
-cwire_bp b_p vss 15f
-cwire_dp d_p vss 15f
-* estimate: history, buffer and DAC lines along the array
+* Every capacitor is built from the 0.5 pF unit of C_R (15.66 um), so the ratios that set the
+* poles hold over process. Bottom plates are on vss throughout.
+* c_h = 8 units + 9.33 um = 4.2 pF sets the history pole near 2 MHz with G_H near f_s*c_r
+xch0_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch1_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch2_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch3_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch4_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch5_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch6_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch7_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xchf_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=9.33 l=9.33
+* c_b = c_h - 3 c_r = 5 units + the same fraction: the buffer pole takes four c_r at f_s/4
+xcb0_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcb1_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcb2_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcb3_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcb4_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcbf_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=9.33 l=9.33
 * bank a
 * 0.5 pF rotating capacitor; 2 um sampling switch settles the share with c_h in 0.3 ns, 1 um elsewhere
 xcra0_p ra0_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -55,11 +66,21 @@ xrrb3_p vcm reset1 rb3_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xprb3_p d_p pre1 rb3_p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * side n
-xch_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=45.67 l=45.67
-xcb_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=35.06 l=35.06
-cwire_hn h_n vss 20f
-cwire_bn b_n vss 15f
-cwire_dn d_n vss 15f
+xch0_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch1_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch2_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch3_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch4_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch5_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch6_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch7_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xchf_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=9.33 l=9.33
+xcb0_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcb1_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcb2_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcb3_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcb4_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcbf_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=9.33 l=9.33
 * bank a
 xcra0_n ra0_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xsra0_n h_n sa0 ra0_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
