@@ -80,8 +80,8 @@ foreach width {2 1} {
 }
 
 # Array map
-# Each side's C_H, C_B and spare sites fill four-row columns outward from the rotating block,
-# inside a ring of dummies.
+# Each side's C_H, C_B and spare sites fill four-row columns, from the outer edge toward the
+# rotating block, inside a ring of dummies.
 set group_sites [expr {$history_units + 1 + $buffer_units + 1}]
 set group_columns [expr {($group_sites + 3) / 4}]
 set columns [expr {2 * $group_columns + 6}]
@@ -128,6 +128,8 @@ set stages {
     {r 1 {reset0 reset1} {vcm}}
     {p 1 {pre0 pre1} {d_p d_n}}
 }
+set slice_left [expr {[site_x $rotating_first] + [lindex $tracks 0] - 1.6 - 1.0}]
+set slice_right [expr {[site_x [expr {$rotating_first + 3}]] + [lindex $tracks 3] + 0.5}]
 set switch_top -6.0
 set line_left 1.0
 set line_right [expr {$columns * $pitch_x - 1.0}]
@@ -147,16 +149,16 @@ foreach stage $stages {
     foreach name $buses {
         set y [expr {$y - 1.5}]
         set line_y($name) $y
-        rect m3 $line_left [expr {$y - 0.4}] $line_right [expr {$y + 0.4}]
-        pin $name m3 $line_left [expr {$y - 0.4}] [expr {$line_left + 0.8}] [expr {$y + 0.4}]
+        set left [expr {[string match *_n $name] ? $slice_left - 1.5 : $line_left}]
+        set right [expr {[string match *_p $name] ? $slice_right + 0.5 : $line_right}]
+        rect m3 $left [expr {$y - 0.4}] $right [expr {$y + 0.4}]
+        pin $name m3 $left [expr {$y - 0.4}] [expr {$left + 0.8}] [expr {$y + 0.4}]
     }
     set y [expr {$y - 1.0}]
     incr stage_index
 }
 set switch_bottom $y
 
-set slice_left [expr {[site_x $rotating_first] + [lindex $tracks 0] - 1.6 - 1.0}]
-set slice_right [expr {[site_x [expr {$rotating_first + 3}]] + [lindex $tracks 3] + 0.5}]
 set vss_x [expr {$slice_left - 3.0}]
 
 for {set i 0} {$i < 4} {incr i} {
