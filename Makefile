@@ -22,6 +22,23 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
+# the drawn core: its GDS is built into build/ and judged on its own by signoff/core.toml;
+# doc/core_layout.png is generated from that GDS by layout/core_png.py
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout signoff-core picture
+layout: build/layout/core.gds
+build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
+signoff: signoff-core
+signoff-core: layout
+	signoff run signoff/core.toml
+picture: doc/core_layout.png
+doc/core_layout.png: build/layout/core.gds layout/core_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/core_png.py
+
 # the main job: conversion gain, rejection and power of the whole chain at tt
 conversion: deps
 	signoff sim $(CONFIG) conversion --corner tt
