@@ -5,6 +5,6 @@ xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.9
 * second stage drives up to eight 1 um switch gates and their wire, about 40 fF, in 60 ps
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwire_out out vss 20f
-* estimate: phase line across the core
+cwire_out out vss 5f
+* estimate: the line from the driver to the core's edge; the line across the core comes with its extraction
 .ends phase_driver
