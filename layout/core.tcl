@@ -27,7 +27,9 @@ set rotating_map {
     {pb3 nb3 na3 pa3}
 }
 
-# Pitches
+# Pitches and strip tracks
+# The four met5 tracks of a site sit 4.38 um apart, where every via4 lands wholly inside the
+# unit's top-plate contacts: a via4 across their edge breaks Magic's MiM contact width rule.
 set pitch_x 17.52
 set pitch_y 17.06
 set tracks {-7.37 -2.99 1.39 5.77}
@@ -168,7 +170,6 @@ for {set i 0} {$i < 4} {incr i} {
         set bank [string index $kind 1]
         set slot [string index $kind 2]
         set side [string index $unit end]
-        set node r$bank${slot}_$side
         set bank_index [expr {$bank eq "a" ? 0 : 1}]
         set strip_x [expr {[site_x $column] + [lindex $tracks $row]}]
         set x [expr {$strip_x - 1.6}]
@@ -254,7 +255,7 @@ for {set column 0} {$column < $columns} {incr column} {
         }
         if {$kind in {h b}} {
             set track [expr {$kind eq "h" ? 1 : 2}]
-            set node [expr {$kind eq "h" ? "h" : "b"}]_[string index $unit end]
+            set node ${kind}_[string index $unit end]
         } else {
             set track [expr {$row - 1}]
         }
