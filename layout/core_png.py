@@ -1,8 +1,6 @@
-# core_png: draws doc/core_layout.png from the built GDS with the kit's layer colours
-# klayout -zz -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -r layout/core_png.py
+# core_png: picture of the built core GDS in the kit's layer colours (gds and png come from -rd)
 import os
 
-import klayout.db as db
 import klayout.lay as lay
 
 view = lay.LayoutView()
