@@ -1,11 +1,21 @@
 * LO, rotation phases and clk_ctl from the bench, with real edges through 100 ohm
 * slot boundaries fall in the middle of an LOB half-cycle; phases on one node keep a 150 ps gap
 .param flo=900e6 tlo={1/flo} ts={8*tlo} tf={32*tlo} tedge=40p tgap=150p
-.param lo_on={tlo/2-tedge-50p} ph_on={ts-tgap-tedge}
+.param ph_on={ts-tgap-tedge}
 .param tlo0={tlo/4}
 
-vlo_p lo_p_s 0 pulse(0 {vdd} {tlo0} {tedge} {tedge} {lo_on} {tlo})
-vlo_n lo_n_s 0 pulse(0 {vdd} {tlo0+tlo/2} {tedge} {tedge} {lo_on} {tlo})
+* LO and LOB as smooth clocks
+* A PULSE LO puts four breakpoints in every LO cycle, and the time step collapses at each one;
+* that took half the CPU time of a whole-chain run. The tanh of a sine has no breakpoints. It
+* crosses 10, 50 and 90% of vdd within 0.1 ps of the 40 ps trapezoid that it replaces, with the
+* same 50 ps gap between LO and LOB at half vdd. Each source is held at 0 until its first edge,
+* as the PULSE was, because the first LO state sets the charge on the coupling capacitors.
+.param lo_gap=50p lo_omega={2*3.141592653589793*flo}
+.param lo_turn={lo_omega*lo_gap/2} lo_level={sin(lo_turn)}
+.param lo_k={2*atanh(0.8)/(0.8*tedge*lo_omega*cos(lo_turn))}
+.param lo_shift={tlo0+tedge/2-lo_turn/lo_omega}
+blo_p lo_p_s 0 v=time>{tlo0-tedge} ? {vdd/2}*(1+tanh({lo_k}*(sin({lo_omega}*(time-{lo_shift}))-{lo_level}))) : 0
+blo_n lo_n_s 0 v=time>{tlo0+tlo/2-tedge} ? {vdd/2}*(1+tanh({lo_k}*(-sin({lo_omega}*(time-{lo_shift}))-{lo_level}))) : 0
 rlo_p lo_p_s lo_p 100
 rlo_n lo_n_s lo_n 100
 

@@ -1,6 +1,7 @@
 * conversion: gain, rejection and power of the whole chain, two RF tones
 .include $ROOT/cells/seltap.spice
 .include $ROOT/benches/clocks.inc
+.options klu
 
 .param ripple=0
 .include $ROOT/benches/dut.inc

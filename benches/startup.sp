@@ -1,6 +1,7 @@
 * startup: settling of the self-biased nodes after en rises, with restart as the sequencer drives it
 .include $ROOT/cells/seltap.spice
 .include $ROOT/benches/clocks.inc
+.options klu
 
 .param ripple=0
 .include $ROOT/benches/dut.inc

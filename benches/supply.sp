@@ -1,8 +1,9 @@
 * supply: rejection of a 10 mV, 1 MHz ripple on vdd at the differential output
 .include $ROOT/cells/seltap.spice
 .include $ROOT/benches/clocks.inc
+.options klu
 
-.param ripple=10m
+.param ripple=10m code=63
 .include $ROOT/benches/dut.inc
 .include $ROOT/benches/supply.inc
 

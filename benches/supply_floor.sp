@@ -1,8 +1,9 @@
 * supply_floor: the supply bench without ripple, for the floor of its measurement
 .include $ROOT/cells/seltap.spice
 .include $ROOT/benches/clocks.inc
+.options klu
 
-.param ripple=0
+.param ripple=0 code=63
 .include $ROOT/benches/dut.inc
 .include $ROOT/benches/supply.inc
 
