@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/seltap.toml
 APT_TOOLS = ngspice:ngspice iverilog:iverilog vvp:iverilog
 
-.PHONY: deps test pytest signoff conversion cosim steps floor
+.PHONY: deps test pytest signoff conversion cosim steps floor supply_code0
 
 # tools from Debian where the machine lacks them, Python packages from PyPI
 deps:
@@ -40,6 +40,13 @@ steps: deps
 floor: deps
 	$(call outside_ci,supply_floor,python3 -m measure.supply --floor --start 1e-6 --stop 2e-6)
 	signoff sim build/supply_floor.toml supply_floor --corner tt --out build/signoff/supply_floor
+
+# the supply bench's eight mismatch samples at trim code 000000 rather than 111111, outside CI
+supply_code0: deps
+	mkdir -p build && { cat $(CONFIG); printf '\n[[bench]]\nname = "supply_code0"\ndeck = "benches/supply.sp"\npost = "$(SUPPLY_POST)"\nminutes = 40\n'; \
+	  printf '\n[[spec]]\nname = "supply_rejection_code0"\nfigure = "supply_code0.rejection_db"\nmin = 34\nunit = "dB"\nsamples = 8\nat = {code = 0}\n'; \
+	  printf 'about = "Supply rejection at trim code 000000, worst of the mismatch run, outside CI"\n'; } > build/supply_code0.toml
+	signoff sim build/supply_code0.toml supply_code0 --corner tt --out build/signoff/supply_code0
 
 # runs outside signoff: the co-simulation deck loads the kit models itself
 

@@ -1,6 +1,4 @@
-* stimulus of the supply benches: quiet RF inputs, the top trim code, the chain running
-* The decks run 2 us and measure from 1 to 2 us. The 54 mV offset of code 111111 settles
-* with a time constant near 100 ns, and from 0.5 us it leaves a 0.26 mV floor at 1 MHz.
+* stimulus of the supply benches: quiet RF inputs, a held trim code, the chain running
 
 * RF inputs at their DC level through 50 ohm, no tone
 vrf_p rfp_s 0 0.9
@@ -24,5 +22,14 @@ vfc3 code3 0 {vdd*bit3}
 vfc4 code4 0 {vdd*bit4}
 vfc5 code5 0 {vdd*bit5}
 
-* core nodes start at V_cm rather than at the floating solution of the operating point
-.ic v(xdut.h_p)=0.3 v(xdut.h_n)=0.3 v(xdut.b_p)=0.3 v(xdut.b_n)=0.3
+* core nodes start near their settled state at the deck's code
+* The output offset of a code settles with a time constant near 110 ns, and the common mode of
+* the history node near 150 ns. From V_cm, code 111111 still left 0.64 mV to settle at 0.5 us,
+* which read as 0.24 mV of ripple. The values below are the settled ones at tt without ripple or
+* mismatch (schematic, cells of commit 37970bb): 0.861 mV of output offset per code step about
+* code 31.5, and the common modes of h, x and b. The mixer nodes x are set too, because their
+* floating solution would leave a wrong charge on the coupling capacitors.
+.param offset={0.861m*(code-31.5)}
+.ic v(xdut.h_p)={0.3196+offset/2} v(xdut.h_n)={0.3196-offset/2}
+.ic v(xdut.x_p)={0.3182+offset/2} v(xdut.x_n)={0.3182-offset/2}
+.ic v(xdut.b_p)={0.3168+offset/2} v(xdut.b_n)={0.3168-offset/2}

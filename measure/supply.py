@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure import cli, tones, wrdata
+from measure import MeasureError, cli, tones, wrdata
 
 
 def main(argv=None):
@@ -19,6 +19,10 @@ def main(argv=None):
     parser.add_argument("--floor", action="store_true",
                         help="no ripple applied: print only the output at the ripple frequency")
     args = parser.parse_args(argv)
+
+    # Below one ripple period the linear drift term takes part of the ripple.
+    if args.stop - args.start < 0.999 / args.f_ripple:
+        raise MeasureError(f"window of {(args.stop - args.start) * 1e6:g} us is shorter than one ripple period")
 
     record = wrdata.read(cli.folder(args) / args.file, scale="time")
     inside = cli.window(record, args.start, args.stop)

@@ -57,3 +57,9 @@ def test_no_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_DIR"):
         supply.main([])
+
+
+def test_window_under_one_period_fails(tmp_path):
+    write_case(tmp_path)
+    with pytest.raises(MeasureError, match="shorter than one ripple period"):
+        supply.main(["--dir", str(tmp_path), "--start", "0.6e-6", "--stop", "1.4e-6"])
