@@ -23,13 +23,23 @@ vfc4 code4 0 {vdd*bit4}
 vfc5 code5 0 {vdd*bit5}
 
 * core nodes start near their settled state at the deck's code
-* The output offset of a code settles with a time constant near 110 ns, and the common mode of
-* the history node near 150 ns. From V_cm, code 111111 still left 0.64 mV to settle at 0.5 us,
-* which read as 0.24 mV of ripple. The values below are the settled ones at tt without ripple or
-* mismatch (schematic, cells of commit 37970bb): 0.861 mV of output offset per code step about
-* code 31.5, and the common modes of h, x and b. The mixer nodes x are set too, because their
-* floating solution would leave a wrong charge on the coupling capacitors.
+* From V_cm, the rotating capacitors' floating start pulled the common mode about 100 mV low,
+* and it settled with a time constant near 150 ns. The values below are the settled state at
+* the start of an even frame, at tt without ripple or mismatch (schematic, supply bench without
+* ripple at commit b124f1b): 0.861 mV of differential offset per code step about code 31.5 on
+* every node, and the common modes. The mixer nodes x are set too, because their floating
+* solution leaves a wrong charge on the coupling capacitors.
 .param offset={0.861m*(code-31.5)}
-.ic v(xdut.h_p)={0.3196+offset/2} v(xdut.h_n)={0.3196-offset/2}
-.ic v(xdut.x_p)={0.3182+offset/2} v(xdut.x_n)={0.3182-offset/2}
-.ic v(xdut.b_p)={0.3168+offset/2} v(xdut.b_n)={0.3168-offset/2}
+.ic v(xdut.h_p)={0.3186+offset/2} v(xdut.h_n)={0.3186-offset/2}
+.ic v(xdut.x_p)={0.3203+offset/2} v(xdut.x_n)={0.3203-offset/2}
+.ic v(xdut.b_p)={0.3159+offset/2} v(xdut.b_n)={0.3159-offset/2}
+
+* bank A precharged, bank B holding its last samples
+.ic v(xdut.xcore.ra0_p)={0.3155+offset/2} v(xdut.xcore.ra0_n)={0.3155-offset/2}
+.ic v(xdut.xcore.ra1_p)={0.3155+offset/2} v(xdut.xcore.ra1_n)={0.3155-offset/2}
+.ic v(xdut.xcore.ra2_p)={0.3155+offset/2} v(xdut.xcore.ra2_n)={0.3155-offset/2}
+.ic v(xdut.xcore.ra3_p)={0.3155+offset/2} v(xdut.xcore.ra3_n)={0.3155-offset/2}
+.ic v(xdut.xcore.rb0_p)={0.3156+offset/2} v(xdut.xcore.rb0_n)={0.3156-offset/2}
+.ic v(xdut.xcore.rb1_p)={0.3156+offset/2} v(xdut.xcore.rb1_n)={0.3156-offset/2}
+.ic v(xdut.xcore.rb2_p)={0.3156+offset/2} v(xdut.xcore.rb2_n)={0.3156-offset/2}
+.ic v(xdut.xcore.rb3_p)={0.3187+offset/2} v(xdut.xcore.rb3_n)={0.3187-offset/2}
