@@ -1,6 +1,8 @@
 # Seltap: set-up, tests and sign-off
 PYTHON ?= python3
 CONFIG = signoff/seltap.toml
+# the supply bench's window, as its post script in the configuration has it
+SUPPLY_WINDOW = --start 1e-6 --stop 2e-6
 APT_TOOLS = ngspice:ngspice iverilog:iverilog vvp:iverilog
 
 .PHONY: deps test pytest signoff conversion cosim steps floor supply_code0
@@ -38,12 +40,12 @@ steps: deps
 
 # the numerical floor of the supply bench: the same run without ripple (design review R5)
 floor: deps
-	$(call outside_ci,supply_floor,python3 -m measure.supply --floor --start 1e-6 --stop 2e-6)
+	$(call outside_ci,supply_floor,python3 -m measure.supply --floor $(SUPPLY_WINDOW))
 	signoff sim build/supply_floor.toml supply_floor --corner tt --out build/signoff/supply_floor
 
 # the supply bench's eight mismatch samples at trim code 000000 rather than 111111, outside CI
 supply_code0: deps
-	mkdir -p build && { cat $(CONFIG); printf '\n[[bench]]\nname = "supply_code0"\ndeck = "benches/supply.sp"\npost = "$(SUPPLY_POST)"\nminutes = 40\n'; \
+	mkdir -p build && { cat $(CONFIG); printf '\n[[bench]]\nname = "supply_code0"\ndeck = "benches/supply.sp"\npost = "python3 -m measure.supply $(SUPPLY_WINDOW)"\nminutes = 40\n'; \
 	  printf '\n[[spec]]\nname = "supply_rejection_code0"\nfigure = "supply_code0.rejection_db"\nmin = 34\nunit = "dB"\nsamples = 8\nat = {code = 0}\n'; \
 	  printf 'about = "Supply rejection at trim code 000000, worst of the mismatch run, outside CI"\n'; } > build/supply_code0.toml
 	signoff sim build/supply_code0.toml supply_code0 --corner tt --out build/signoff/supply_code0

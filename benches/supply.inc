@@ -23,12 +23,15 @@ vfc4 code4 0 {vdd*bit4}
 vfc5 code5 0 {vdd*bit5}
 
 * core nodes start near their settled state at the deck's code
-* From V_cm, the rotating capacitors' floating start pulled the common mode about 100 mV low,
-* and it settled with a time constant near 150 ns. The values below are the settled state at
-* the start of an even frame, at tt without ripple or mismatch (schematic, supply bench without
-* ripple at commit b124f1b): 0.861 mV of differential offset per code step about code 31.5 on
-* every node, and the common modes. The mixer nodes x are set too, because their floating
-* solution leaves a wrong charge on the coupling capacitors.
+* From V_cm, the rotating capacitors' floating start pulled the common mode about 100 mV low, and
+* the offset of a code and the common mode settle with time constants near 110 and 150 ns. The
+* values below are the settled state at the start of an even frame, at tt without ripple or
+* mismatch (schematic, supply bench without ripple at commit b124f1b): 0.861 mV of differential
+* offset per code step about code 31.5 on every node, and the common modes. They follow the cells
+* of that commit, and stale values only lengthen the settling ahead of the 1 us window. The mixer
+* nodes x are set too, because their floating solution leaves a wrong charge on the coupling
+* capacitors. The mismatch offset of a sample, up to 22 mV in the first two samples, still settles
+* from here, so the record was not shortened.
 .param offset={0.861m*(code-31.5)}
 .ic v(xdut.h_p)={0.3186+offset/2} v(xdut.h_n)={0.3186-offset/2}
 .ic v(xdut.x_p)={0.3203+offset/2} v(xdut.x_n)={0.3203-offset/2}

@@ -15,8 +15,67 @@ CPU minutes of each simulation in the CI run of commit 0565952 (`.ci/run` in a f
 
 Outside CI, `make floor` took 18.8 minutes of wall time beside the CI run, `make steps` 19.4 minutes for each of its two runs and `make cosim` 77.4 CPU-minutes.
 
-The whole is about a third over the 200 CPU-minutes that the design review set (R5), so the budget stands on the pending list. The supply bench alone takes almost half. One whole run on two cores (`taskset -c 0,1`) was not made.
+That whole was about a third over the 200 CPU-minutes that the design review set (R5). The changes below bring the three long benches from 261 to about 95 CPU-minutes. The CI run that confirms it, and the run on two cores (`taskset -c 0,1`), have not been made yet.
 
 ## Where the time goes
 
-A 0.3 us piece of the conversion deck at tt (cells of commit 0565952, run alone with `rusage all`) took 92.8 CPU-seconds for 17,210 time points, 17 ps apiece, with 35 rejected. The step is set by the breakpoints of the PULSE sources (two LO sources with 40 ps edges and fourteen phases), not by the 40 ps step limit: raising the limit to 100 ps saved 9 percent (84.0 s), trtol = 20 saved 3 percent (89.9 s), and method = gear cost 6 percent more (98.5 s, 1,406 rejected points). None of these is in the benches. The shortened supply record that the plan asks for (0.5 us of settling and one period) would save about 31 minutes if the initial offset of code 111111 were settled by other means, and a 1.5 us start-up record about 13; with both, CI would still take about 220 CPU-minutes.
+A 0.3 us piece of the conversion deck at tt took 103 CPU-seconds for 17,210 time points, 17 ps apiece. About 70% of it is spent loading the BSIM4 devices, so the count of time points sets the cost. The step is set by the breakpoints of the PULSE sources, not by the 40 ps step limit. The two LO sources put four breakpoints into every 1.1 ns LO cycle, and the fourteen phase sources add about a tenth as many.
+
+## Step options on a 0.3 us piece
+
+Each variant is the deck that `signoff sim` wrote for the conversion bench at tt at commit c80dd67 (schematic, cells as at 0565952), cut to 0.3 us and run by hand with `ngspice -b` under `/usr/bin/time`. Two runs went at a time on the shared 8-core machine, and runs with the same number of time points differed by up to 15% in CPU time, so differences below that are not resolved. The last columns compare the differential output and the power over 0.1 to 0.3 us with the PULSE deck.
+
+| Variant | CPU seconds | Time points | Rejected | Output, largest difference | Power |
+|---|---|---|---|---|---|
+| PULSE LO, as in CI until now | 103.3 | 17,210 | 35 | | 7.7075 mW |
+| PULSE LO with `.options klu` | 85.5 | 17,210 | 35 | none | unchanged |
+| tanh LO | 57.5 | 9,553 | 974 | 0.45 mV | +0.013% |
+| tanh LO with KLU | 45.0 | 9,553 | 974 | 0.45 mV | +0.013% |
+| smoothed trapezoid LO (softplus corners of 1/10 edge) with KLU | 42.9 | 9,622 | 1,020 | 0.95 mV | +0.007% |
+| the same with corners of 1/20 edge | 54.8 | 9,683 | 1,048 | 0.83 mV | +0.006% |
+| tanh LO held at 0 until its first edge, with KLU (adopted) | 53.4 | 9,520 | 950 | 0.51 mV | +0.020% |
+| adopted, with a 100 ps step limit | 44.7 | 7,342 | 1,845 | 0.22 mV from adopted | +0.16% from adopted |
+| adopted, with trtol = 20 | 44.0 | 7,937 | 0 | 0.35 mV from adopted | unchanged |
+
+KLU gave exactly the same waveforms and saved 17%. The behavioural LO (vdd/2 (1 + tanh(k (sin(2 pi f_LO t) - s)))) has no breakpoints and roughly halved the time points. It crosses 10, 50 and 90% of vdd within 0.1 ps of the 40 ps trapezoid, with the same 50 ps gap at half vdd, and it differs only near the rails. The output difference of 0.5 mV is most likely a phase shift of the 0.5 MHz tone (0.22 mV per ps of LO timing at this point of the tone, and the LO crosses a quarter of vdd 2 ps later), not a change of gain: the whole conversion run below agrees with the PULSE LO's figures in the README. Without the hold at 0 the LOB source is high in the operating point, which left a different charge on the coupling capacitors and moved the output common mode by 22 mV over the piece. The step limit and trtol were not adopted, because the CPU time they saved is within the spread of these runs and the 100 ps limit moved the power by 0.16%.
+
+## Whole runs after the changes
+
+Runs by `signoff sim signoff/seltap.toml BENCH --corner CORNER` (schematic), one or two at a time. The CPU time was read from `ps` every 2 seconds, so each figure is up to 2 seconds short.
+
+| Bench | Commit | Corner | Record | CPU minutes | Figures | Before (CI run of 0565952, README) |
+|---|---|---|---|---|---|---|
+| conversion | 37970bb | tt | 2.6 us | 8.5 | gain 40.138 dB, rejection 40.681 dB, power 7.708 mW | 40.1 dB, 40.7 dB, 7.71 mW |
+| startup | 37970bb | tt | 2 us | 7.1 | 0.528 us | 0.53 us |
+| startup | 37970bb | ss_cold | 2 us | 6.1 | 0.838 us | 0.84 us |
+| startup | 19e1039 | tt | 1.3 us | 3.4 | 0.528 us | 0.53 us |
+| supply, without mismatch | b124f1b | tt | 2 us | 6.1 | 51.95 dB (0.0253 mV) | |
+| supply, samples 1 and 2 | 935a48f | tt | 2 us | 4.8 and 4.8 | 38.60 and 47.77 dB | 39.5 dB, worst of 8 |
+| supply without ripple (floor) | b124f1b | tt | 2 us | 4.9 | 0.0004 mV | 0.0017 mV |
+
+### Conversion window
+
+The window stays at 0.6 to 2.6 us. Over the 2.6 us record at tt, an earlier start moved the figures: from 0.5 us by under 0.02 dB, from 0.4 us by 0.35 dB in rejection. A 1 us window from 0.6 us agreed within 0.03 dB, but it fits terms 0.5 MHz apart over half their beat period, and the budget does not need it.
+
+### Start-up record
+
+The start-up record is cut from 2 us to 1.3 us. Cut at 1.3 us, the 2 us records above read 0.5276 us at tt and 0.8376 us at ss_cold against 0.5276 and 0.8379 us in full, and no node moved by more than 0.16 mV after 1.28 us (vcm at ss_cold). A node settling at the 1 us limit, 1.1 us into the record, still ends ahead of its last tenth, where the measurement refuses to read.
+
+### Supply record
+
+The supply record stays at 2 us with the window from 1 to 2 us, and each sample now starts near its settled state. Shortening it to 0.5 us of settling and one period did not hold. From V_cm the rotating capacitors' floating start pulled the common mode about 100 mV low, and the offset of code 111111 (27.2 mV at the output) and the common mode settle with time constants near 110 and 150 ns. The deck now sets the history, mixer, buffer and rotating-capacitor nodes to their settled values at the deck's code. That does not reach the mismatch offset of a sample, which was -22 mV and +4.6 mV in samples 1 and 2 and settles with the same 110 ns. In the 2 us records of the two samples, windows from 0.5 to 0.9 us read 37.3 to 38.1 dB in sample 1 and 45.2 to 62.0 dB in sample 2, against 38.60 and 47.77 dB from 1 us. The short window was therefore not adopted.
+
+Two things stay open. Sample 1 reads 38.6 dB (38.46 dB with only the history, mixer and buffer nodes set), below the 39.5 dB that the CI run of 0565952 gave as the worst of eight; it was not checked whether the LO or the start moved it. The figure also moves by 0.5 dB between the windows from 0.9 and from 1 us, so the measurement's own spread at 0.1 mV of output ripple is near 0.01 mV. Both are well inside the 34 dB limit.
+
+## Estimate of CI
+
+| Bench | Runs | CPU minutes per run | CPU minutes |
+|---|---|---|---|
+| conversion, 4 corners | 4 | 8.5 | about 35 |
+| supply, 8 samples at tt | 8 | 4.8 to 6.2 | about 45 |
+| startup, 4 corners | 4 | 3.4 | about 14 |
+| the other benches and the tests, as in the CI run of 0565952 | | | about 4 |
+| extracted core, core configuration, new short rows and planted faults (not built yet) | | | 20 to 30 |
+| all | | | about 120 to 130 |
+
+The per-run figures are the tt runs above. In the CI run of 0565952 the longest run of each bench was within 10% of its mean. That is about 65 minutes on two cores, inside the 120 minutes of R5, if the runs share the two cores without loss.
