@@ -1,8 +1,11 @@
 # core: MIM array and switch row of the sampling core, written to build/layout/core.gds
 
 # Capacitor sizes
-# C_H is the one value to change; cells/core.spice must list the same units and fraction.
-set history_pf 4.2
+# C_H and C_B are the values to change; cells/core.spice must list the same units and fractions.
+# C_H leaves room for the 1.5 pF that the TA's coupling capacitor and the dump OTA put on the
+# history node, and for its wiring here. C_B = C_H - 3 C_R with that effective C_H, less its wiring.
+set history_pf 2.45
+set buffer_pf 2.3
 set rotating_pf 0.5
 set unit_side 15.66
 
@@ -10,12 +13,18 @@ set mim [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
 set carea [dict get $mim carea]
 set cperi [dict get $mim cperi]
 set unit_ff [expr {$carea * $unit_side * $unit_side + 4 * $cperi * $unit_side}]
-set history_units [expr {int(1000 * $history_pf / $unit_ff)}]
-set fraction_ff [expr {1000 * $history_pf - $history_units * $unit_ff}]
-set fraction_side [expr {round(100 * (sqrt(4 * $cperi * $cperi + $carea * $fraction_ff) - 2 * $cperi) / $carea) / 100.0}]
-# C_B = C_H - 3 C_R, so the buffer takes three units fewer and the same fraction
-set buffer_units [expr {$history_units - int(round(3 * $rotating_pf * 1000 / $unit_ff))}]
-puts "core: C_H = $history_units units + $fraction_side um, C_B = $buffer_units units + $fraction_side um"
+
+# whole units and the side of one fractional unit
+proc split_units {pf} {
+    global unit_ff carea cperi
+    set units [expr {int(1000 * $pf / $unit_ff)}]
+    set fraction_ff [expr {1000 * $pf - $units * $unit_ff}]
+    set side [expr {round(100 * (sqrt(4 * $cperi * $cperi + $carea * $fraction_ff) - 2 * $cperi) / $carea) / 100.0}]
+    list $units $side
+}
+lassign [split_units $history_pf] history_units history_fraction_side
+lassign [split_units $buffer_pf] buffer_units buffer_fraction_side
+puts "core: C_H = $history_units units + $history_fraction_side um, C_B = $buffer_units units + $buffer_fraction_side um"
 
 # Rotating capacitors in common centroid
 # Side p or n, bank a or b, slot 0 to 3. Every row and column holds one unit of each bank,
@@ -70,9 +79,12 @@ load core
 dict set mim w $unit_side
 dict set mim l $unit_side
 set unit_def [gendef sky130_fd_pr__cap_mim_m3_1 $mim]
-dict set mim w $fraction_side
-dict set mim l $fraction_side
-set fraction_def [gendef sky130_fd_pr__cap_mim_m3_1 $mim]
+dict set mim w $history_fraction_side
+dict set mim l $history_fraction_side
+set fraction_def(h) [gendef sky130_fd_pr__cap_mim_m3_1 $mim]
+dict set mim w $buffer_fraction_side
+dict set mim l $buffer_fraction_side
+set fraction_def(b) [gendef sky130_fd_pr__cap_mim_m3_1 $mim]
 
 set nfet [sky130::sky130_fd_pr__nfet_01v8_defaults]
 dict set nfet l 0.15
@@ -249,7 +261,7 @@ for {set column 0} {$column < $columns} {incr column} {
             continue
         }
         if {[string match *f_* $unit]} {
-            place $fraction_def x$unit $x $y
+            place $fraction_def($kind) x$unit $x $y
         } else {
             place $unit_def x$unit $x $y
         }
