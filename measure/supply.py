@@ -39,6 +39,7 @@ def main(argv=None):
     cli.report("rejection_db", 20 * np.log10(supply_ripple / output_ripple))
     cli.report("ripple_out_mv", 1e3 * output_ripple)
     cli.report("supply_ripple_mv", 1e3 * supply_ripple)
+    cli.report("offset_mv", 1e3 * cli.time_average(time, output))
 
 
 if __name__ == "__main__":

@@ -25,6 +25,8 @@ def test_rejection(tmp_path, capsys, invert):
     assert figures["rejection_db"] == pytest.approx(20 * np.log10(10 / 0.2), abs=1e-3)
     assert figures["ripple_out_mv"] == pytest.approx(0.2, rel=1e-4)
     assert figures["supply_ripple_mv"] == pytest.approx(10, rel=1e-5)
+    # mean of 4 mV + 1 V/ms over 0.5 to 1.5 us; the clock terms leave about 0.3%
+    assert figures["offset_mv"] == pytest.approx(-5.0 if invert else 5.0, rel=5e-3)
 
 
 def test_floor_reads_the_output_alone(tmp_path, capsys):
