@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reviewers who had only the specification and the plan, and a
 second review of the plan added three cases (C1 to C3). Every finding below was worked through
-again on the circuit as built. Figures are from schematic simulations at tt unless a corner is
+again on the circuit as built. The design as built was reviewed once more (R11 to R17) before the
+core was drawn. Figures are from schematic simulations at tt unless a corner is
 named, and each names the bench that made it (``signoff sim signoff/seltap.toml BENCH``). Rows of the
 project's own configuration named in the last column are in ``signoff/seltap.toml``.
 
@@ -20,8 +21,9 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - PMOS input pairs of the OTA and the comparator at V_cm = 0.5 V leave their tails about
        10 mV at 1.62 V, -40 C.
      - Blocks gain and calibration at ss_cold.
-     - V_cm = 0.3 V (0.34 V with resistors high) from ibias; input pairs at l = 0.18 (OTA) and
-       0.25 (comparator), n-wells on their sources; the OTA makes its own low-overdrive tail bias.
+     - V_cm = 0.3 V (0.34 V with resistors high) from ibias; input pairs at l = 0.5 (OTA, since
+       R11) and 0.25 (comparator), n-wells on their sources; the OTA makes its own low-overdrive
+       tail bias, which keeps 95 mV at ss_cold.
      - Bench ``op`` prints V_DS - V_DSAT and the current of every device of the bias block, the TA,
        the OTA and the comparator, at every corner. Conversion at ss_cold is a row of the spec (``gain``).
    * - R2
@@ -43,19 +45,17 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - Degrades margin.
      - Budget at ss_hot with capacitors high; since R10 the history node is loaded by the
        rotating capacitors alone, so C_x no longer enters the gain.
-     - Bench ``steps`` (``make steps``, ``runs/steps_tt.md``) measures G_H from a current step
-       into the history nodes: 59.6 uS at tt, against f_s C_R = 56.3 uS. It is too long for CI and
-       was run at tt only; the other corners and the extracted core are not done.
+     - ``make history`` (``runs/history.md``) measures G_H from a current step into the history
+       nodes of the whole chain with the extracted core at every corner. The conversion rows run on
+       the extracted core.
    * - R5
      - CI took about 290 CPU-minutes, over 120 minutes on two cores.
      - Blocks every row on a smaller machine.
-     - Conversion window 0.6 to 2.6 us. The supply bench needs 1 us of settling (the offset of
-       code 111111 otherwise leaves 0.26 mV at 1 MHz) and one period. The steps bench and the
-       supply floor are recorded runs outside CI.
-     - Each run's time in ``runs/cpu.md``, from the CI run. The whole is over 200 CPU-minutes
-       and stands on the pending list as ``cpu_budget``; the two-core run was not made. The
-       floor (supply bench without ripple, ``make floor``, cells of commit 0565952) is 0.0017 mV at
-       tt, under the 0.02 mV that the supply budget allows.
+     - Conversion window 0.6 to 2.6 us, supply window 1 to 2 us, start-up record 1.3 us; the
+       long benches run on a smooth LO with KLU (R13). The steps bench and the supply floor are
+       recorded runs outside CI.
+     - Each run's time in ``runs/cpu.md``, from the final CI run. The floor (supply bench without
+       ripple, ``make floor``) is in ``runs/cpu.md``; the two-core run was not made.
    * - R6
      - The comparator's latch pairs add 1.4 to 2.5 mV of offset, and a plain search leaves a full LSB.
      - Blocks offset.
@@ -111,3 +111,65 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - The half unit lowers if_p - if_n by half an LSB (one unit on side n) while on.
      - Row ``half_sign`` (bench ``dac``: -0.53 of a code's step at tt); the logic bench requires
        the best code with a perfect comparator.
+   * - R11
+     - Each dump OTA's offset reaches H G_HD/G_R times over (about 3.5), and with 3 mV of OTA
+       offset sigma the offset before trim (5 to 39 mV at code 111111 in the first CI run) could
+       leave the DAC's range.
+     - Blocks offset on silicon.
+     - OTA input pair 50 um2 per device at l = 0.5, load 64 um2 at l = 2: offset sigma 3.55 mV
+       went to 1.33 mV (bench ``ota``, 20 samples). Miller capacitor 1.5 pF and nulling resistor
+       3.2 kohm keep the phase margin at 75 deg or more.
+     - ``make history`` (``runs/history.md``) applies 1 mV to one dump OTA at every corner: H moves
+       2.35 times as much at tt and 3.8 times at ff_hot. Row ``ota_offset`` (bench ``ota``) holds
+       the sigma to 1.40 mV, derived in ``signoff/seltap.toml`` from the DAC's range at ff_hot and
+       that factor. The supply samples' output offsets at codes 111111 and 000000 are in
+       ``runs/supply_offsets.md``.
+   * - R12
+     - A model fed by the TA's g_m alone reads about 1.4 dB above the transistors.
+     - Blocks model agreement.
+     - The model carries the switch loss and G_H from block runs.
+     - Not built: the model is on the pending list.
+   * - R13
+     - Shorter records alone cannot bring CI under 200 CPU-minutes.
+     - CI overruns on two cores.
+     - LO and LOB from a smooth tanh source with the same edges (no breakpoints), KLU in the
+       whole-chain benches, supply samples started at their settled charges, start-up record 1.3 us.
+     - ``runs/cpu.md``: each bench's CPU time from the final CI run, and the option measurements.
+   * - R14
+     - The planned model and logic faults would fail nothing.
+     - The specification's model and logic faults would be missing.
+     - Faults that the model sees (DAC step resistor, STEP_LAST).
+     - Not built: both come with the model and stay on the pending list. The circuit fault built now
+       cuts the OTA's Miller capacitor to a quarter (``tests/faults/ota_miller_quarter.patch``,
+       failing ``ota_stability``), and the layout fault slips one unit in the common-centroid map
+       (``tests/faults/core_map_slip.patch``, failing LVS in ``signoff/core.toml``).
+   * - R15
+     - The dump OTA's loop was not shown, the phase driver's wire estimate would count the
+       phase line twice once the core is extracted, the supply bench ran at one code, and the
+       noise estimate added a fixed density.
+     - Degrades the evidence.
+     - Dump OTA loop with its real load; the phase driver keeps 5 fF of its own wire; supply at
+       code 000000 recorded; the noise estimate builds every term from the circuit at the corner.
+     - Row ``dump_stability`` (bench ``stability``, Tian injection, LOB static high so that the
+       dump capacitor, the mixer node and the TA through C_c load it). ``make supply_code0``
+       (``runs/supply_offsets.md``). Bench ``noise`` prints the folded TA term, the sampling
+       network (4 k T f_s C_R, with C_R measured at the corner), the dump OTA (f_LO C_x times its
+       noise) and the output OTA (f_s C_R times its noise), each by name. It remains an estimate.
+   * - R16
+     - The op bench ran in no row, and at ff_hot the TA's PMOS cascode had 17 mV and the bias
+       replica's cascode was in triode.
+     - Degrades the TA's current and output resistance at the fast corner.
+     - TA NMOS input w = 300 (the cascode has 59 mV at ff_hot), vcasn diode w = 0.5 (its source
+       89 mV at ss_hot). The replica's cascode cannot be saturated at every corner with its
+       gate on vss.
+     - Row ``saturation_margin`` (bench ``op``, at 1.62, 1.8 and 1.98 V at every corner, floor
+       50 mV). It stays unmet with three recorded attempts (``runs/saturation_margin.md``).
+       ``make crossed`` runs the short benches at eight crossed corners (``runs/crossed_corners.md``).
+   * - R17
+     - The dump OTA's bandwidth and the TA's coupling capacitor put about 1.5 pF on H beside C_H,
+       so the history pole sat at 1.5 MHz.
+     - Degrades the IF response.
+     - C_H cut from 4.2 to 2.45 pF (four units and a fraction), C_B 2.3 pF, both drawn in
+       ``layout/core.tcl``.
+     - ``make history`` (``runs/history.md``): G_H and the history pole of the whole chain at every
+       corner. Row ``history_pole`` of ``signoff/core.toml`` holds the extracted core's own pole.
