@@ -64,15 +64,18 @@ floor: deps
 # benches/crossed_corners.toml, outside CI, two simulations at a time
 CROSSED_CORNERS = $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossed_corners.toml)
 CROSSED_BENCHES = transconductor op stability comparator dac noise
-CROSSED_RUNS = $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).status))
+CROSSED_RUNS = $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES) core,build/crossed/$(corner)/$(bench).status))
 
 .PHONY: crossed crossed_runs
 crossed: deps
 	mkdir -p build && cat $(CONFIG) benches/crossed_corners.toml > build/crossed.toml
+	cat signoff/core.toml benches/crossed_corners.toml > build/crossed_core.toml
 	rm -rf build/crossed
 	$(MAKE) -j2 crossed_runs
 	$(PYTHON) tools/crossed_corners.py build/crossed.toml build/crossed \
 		--corners $(CROSSED_CORNERS) --benches $(CROSSED_BENCHES) > build/crossed/table.md
+	$(PYTHON) tools/crossed_corners.py build/crossed_core.toml build/crossed \
+		--corners $(CROSSED_CORNERS) --benches core >> build/crossed/table.md
 	cat build/crossed/table.md
 
 crossed_runs: $(CROSSED_RUNS)
@@ -80,6 +83,13 @@ crossed_runs: $(CROSSED_RUNS)
 # A missed row exits 1 like a crash, so the status is kept and tools/crossed_corners.py
 # tells them apart. Log and CPU time sit beside the run's folder, which signoff empties.
 # --samples 0 leaves out the comparator's mismatch row.
+# the core bench is the drawn core's own, in signoff/core.toml
+build/crossed/%/core.status: layout
+	mkdir -p build/crossed/$*/core
+	/usr/bin/time -f "%U %S" -o build/crossed/$*/core.cpu signoff sim build/crossed_core.toml core \
+		--corner $* --out build/crossed/$*/core > build/crossed/$*/core.log 2>&1; \
+		echo $$? > $@
+
 build/crossed/%.status:
 	mkdir -p build/crossed/$*
 	/usr/bin/time -f "%U %S" -o build/crossed/$*.cpu signoff sim build/crossed.toml $(notdir $*) \
