@@ -97,3 +97,15 @@ def test_missing_status_fails(runs):
     (runs / "slow/op.status").unlink()
     _, _, problems = collect(runs)
     assert len(problems) == 1 and "op.status" in problems[0]
+
+
+def test_runs_of_a_row_at_several_supplies_merge(runs):
+    folder = runs / "slow/op/spec/op"
+    (folder / "slow").rename(folder / "slow_vdd_1.62")
+    shutil.copytree(folder / "slow_vdd_1.62", folder / "slow_vdd_1.98")
+    log = folder / "slow_vdd_1.98/run.log"
+    log.write_text(log.read_text().replace("ta_mpc_vmargin = ", "ta_mpc_vmargin = -0.5\nignored = "))
+    results, summary, problems = collect(runs)
+    assert problems == []
+    assert -0.5 in results["slow", "op"]["ta_mpc_vmargin"]
+    assert line_of(summary, "(no row)")[3][0] == "**-0.500 ta_mpc triode**"

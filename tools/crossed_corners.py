@@ -63,6 +63,18 @@ def figures_in(folder):
     return found
 
 
+def figures_of_runs(folder, corner):
+    """Figures of the corner's run, or of all its runs where a row's `at` made several (CORNER_vdd_1.62)."""
+    runs = sorted(path for path in folder.glob(f"{corner}_*") if path.is_dir()) if folder.is_dir() else []
+    if not runs:
+        return figures_in(folder / corner)
+    merged = {}
+    for run in runs:
+        for name, values in figures_in(run).items():
+            merged.setdefault(name, []).extend(values)
+    return merged
+
+
 def smallest_margin(figures, block=""):
     """Smallest V_DS - V_DSAT of the saturated devices (of one block), with the device."""
     margins = []
@@ -110,7 +122,7 @@ def collect(config_path, runs, corners, benches):
     for corner in corners:
         for bench in benches:
             try:
-                results[corner, bench] = figures_in(Path(runs) / corner / bench / "spec" / bench / corner)
+                results[corner, bench] = figures_of_runs(Path(runs) / corner / bench / "spec" / bench, corner)
             except CollectError as error:
                 problems.append(str(error))
 
