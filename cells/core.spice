@@ -4,20 +4,24 @@
 * side p
 * Every capacitor is built from the 0.5 pF unit of C_R (15.66 um), so the ratios that set the
 * poles hold over process. Bottom plates are on vss throughout.
-* c_h = 4 units + 14.65 um = 2.45 pF. The TA's coupling capacitor, which the R_f loop holds at
-* the IF, and the dump OTA's lag put about 1.5 pF more on h, and the wiring 0.29 pF: with them
-* the history pole of the whole chain sits at 2 MHz.
+* c_h = 6 units + 8.05 um = 3.15 pF. The TA's coupling capacitor, which the R_f loop holds at
+* the IF, and the dump OTA's lag put about 1.5 pF more on h, and the wiring about 0.3 pF. With
+* them, and G_H raised by the rotating nodes' wiring, the history pole of the extracted chain
+* sits near 2 MHz.
 xch0_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xch1_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xch2_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xch3_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xchf_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=14.65 l=14.65
-* c_b = 4 units + 11.86 um = 2.3 pF, with 0.2 pF of wiring the c_h - 3 c_r of the effective c_h
+xch4_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch5_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xchf_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05
+* c_b = 4 units + 15.47 um = 2.5 pF; with 0.2 pF of wiring it is c_h - 3 c_r of the effective
+* c_h, with c_r and its wiring
 xcb0_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcb1_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcb2_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcb3_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcbf_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=11.86 l=11.86
+xcbf_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=15.47 l=15.47
 * bank a
 * 0.5 pF rotating capacitor; 2 um sampling switch settles the share with c_h in 0.3 ns, 1 um elsewhere
 xcra0_p ra0_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -67,12 +71,14 @@ xch0_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xch1_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xch2_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xch3_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xchf_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=14.65 l=14.65
+xch4_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xch5_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xchf_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05
 xcb0_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcb1_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcb2_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcb3_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcbf_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=11.86 l=11.86
+xcbf_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=15.47 l=15.47
 * bank a
 xcra0_n ra0_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xsra0_n h_n sa0 ra0_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -169,7 +169,7 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - The dump OTA's bandwidth and the TA's coupling capacitor put about 1.5 pF on H beside C_H,
        so the history pole sat at 1.5 MHz.
      - Degrades the IF response.
-     - C_H cut from 4.2 to 2.45 pF (four units and a fraction), C_B 2.3 pF, both drawn in
-       ``layout/core.tcl``.
+     - C_H cut from 4.2 to 3.15 pF (six units and a fraction), C_B 2.5 pF (four units and a
+       fraction), both drawn in ``layout/core.tcl``.
      - ``make history`` (``runs/history.md``): G_H and the history pole of the whole chain at every
        corner. Row ``history_pole`` of ``signoff/core.toml`` holds the extracted core's own pole.

@@ -4,8 +4,8 @@
 # C_H and C_B are the values to change; cells/core.spice must list the same units and fractions.
 # C_H leaves room for the 1.5 pF that the TA's coupling capacitor and the dump OTA put on the
 # history node, and for its wiring here. C_B = C_H - 3 C_R with that effective C_H, less its wiring.
-set history_pf 2.45
-set buffer_pf 2.3
+set history_pf 3.15
+set buffer_pf 2.5
 set rotating_pf 0.5
 set unit_side 15.66
 

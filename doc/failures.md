@@ -42,7 +42,7 @@ With the bench's clamp in place, conversion at ss_cold drew 2.3 mW and V_cm sat 
 In the first circuit's CI run the supply bench's eight mismatch samples at code 111111 read output offsets of 5 to 39 mV where the code alone gives about 26 mV. Each dump OTA's offset reaches the history node G_HD/G_R times over, 2.3 at tt and 3.8 at ff_hot (`make history`), and the OTA had 3.55 mV of offset sigma (bench `ota`, 20 samples), about half from its 9 um2 input pair and half from its near-weak-inversion NMOS load. The pair is now 50 um2 per device at l = 0.5 and the load 64 um2 at l = 2, which gives 1.33 mV. The larger load gates put the mirror pole near 100 MHz and the phase margin fell to 55 deg at ff_hot (bench `stability`), so the Miller capacitor went from 1.15 to 1.5 pF and the nulling resistor from 1.9 to 3.2 kohm, which puts its zero near the crossover: 75 deg at ff_hot.
 
 ## History pole at 1.5 MHz
-With C_H = 4.2 pF the history pole of the whole chain sat at 1.50 MHz at tt and 1.43 MHz at ff_hot (`make history`), against 2 MHz. Beside its drawn C_H the history node carries about 1.5 pF, mostly the TA's 2 pF coupling capacitor, whose TA side the R_f loop holds still at the IF while the mixer node follows H, and the rest the dump OTA's lag behind H. C_H is now 2.7 pF (five units and a fraction), which gives 2.00 MHz at tt and 1.87 to 2.07 MHz over the corners.
+With C_H = 4.2 pF the history pole of the whole chain sat at 1.50 MHz at tt and 1.43 MHz at ff_hot (`make history`), against 2 MHz. Beside its drawn C_H the history node carries about 1.5 pF, mostly the TA's 2 pF coupling capacitor, whose TA side the R_f loop holds still at the IF while the mixer node follows H, and the rest the dump OTA's lag behind H. A single 2.7 pF plate gave 2.00 MHz at tt and 1.87 to 2.07 MHz over the corners on the schematic. Drawn as 2.45 pF, to leave room for 0.29 pF of wiring on H, the extracted chain put the pole at 2.28 MHz at tt and 2.13 to 2.32 MHz over the corners, because the rotating nodes' wiring (39 to 57 fF each) raised G_H from 60 to 67.5 uS. C_H is now 3.15 pF, six units and a fraction.
 
 ## Offset transfer of 14 mV for a 1 mV threshold shift
 The first history runs at ss_cold, ss_hot and ff_hot moved the dump OTA's output by 12 to 14 mV where 1 mV was applied. The bench set the input device's delvto to 1 mV, but the kit's ss and ff corners set delvto on every device themselves (13 mV on that device at ff), so the alter replaced the corner's shift instead of adding to it. The bench now reads the device's delvto and adds 1 mV.
