@@ -37,28 +37,29 @@ Every figure in the table comes from the CI run of commit 0565952 (`.ci/run` in 
 
 ## Using it
 
-The sign-off tool `signoff` is needed; it is installed on the project's machines, and only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. ngspice, Icarus Verilog, Python 3 with numpy, scipy and pytest are installed by the Makefile where missing.
+The sign-off tool `signoff` is needed; it is installed on the project's machines, and only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. ngspice, Icarus Verilog, Python 3 with numpy, scipy and pytest are installed by the Makefile where missing; Magic, netgen and KLayout come with the machine's kit.
 
 Two commands do all the set-up on a fresh machine:
 
 ```
 make conversion   # installs what it needs, then the whole chain converts two tones at tt
-make test         # the project's tests, then signoff run on signoff/seltap.toml
+make test         # the project's tests, the core's layout, then signoff run on signoff/core.toml and signoff/seltap.toml
 ```
 
-`make deps` installs without running anything. `make cosim` runs one calibration of the whole transistor circuit with the state machine in ngspice's d_cosim; it is too long for CI and its result is recorded in `runs/`.
+`make deps` installs without running anything. `make layout` builds the core's GDS into build/layout/ and `make picture` draws doc/core_layout.png from it. Runs too long for CI are make targets whose results are recorded in runs/: `make history` (G_H, history pole and dump offset transfer at the four corners), `make supply_code0` (the supply samples at trim code 000000), `make crossed` (the short benches at the crossed corners), `make floor`, `make steps` and `make cosim` (one calibration of the whole transistor circuit with the state machine in ngspice's d_cosim).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block (ta, bias, mixer, phase_driver, core, dac, ota, comparator) and the top level seltap |
+| layout/ | core.tcl, the Magic script that draws the sampling core, and core_png.py, which draws its picture |
 | rtl/ | seltap_ctrl.sv, the calibration state machine |
-| benches/ | ngspice testbenches, one per bench of signoff/seltap.toml |
+| benches/ | ngspice testbenches, one per bench of the configurations, and the crossed corners |
 | measure/ | the Python measurements that the benches' post scripts run |
-| tests/ | pytest tests of the measurements and the logic benches; tests/cases holds their inputs |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures |
+| tests/ | pytest tests of the measurements and the logic benches; tests/cases holds their inputs, tests/faults the planted faults |
+| signoff/ | the configurations (seltap.toml for the chain, core.toml for the drawn core), the locked limits and the pending list |
+| doc/ | the design review table, the design failures and the layout picture |
 | runs/ | recorded runs that are too long for CI |
 | cosim/ | the d_cosim deck of `make cosim` |
-| tools/ | the logic benches' runner and the co-simulation's report |
+| tools/ | the logic benches' runner, the co-simulation's report and the crossed corners' table |
