@@ -1,18 +1,29 @@
 # History node of the whole chain
 
-`make history` runs benches/history.sp on the whole chain at the four corners, schematic. A differential 1 uA step into the two history nodes at 0.5 us gives G_H from the settled move and the history pole from its time constant (a fit to the one-period average, `measure.history`). A second run, to 0.5 us with no step, shifts the threshold of one input device of the p side's dump OTA by 1 mV, and the move of H over the move of the dump OTA's D - H is the offset transfer factor G_HD/G_R.
+`make history` runs benches/history.sp on the whole chain at the four corners. A differential 1 uA step into the two history nodes at 0.5 us gives G_H from the settled move and the history pole from its time constant (a fit to the one-period average, `measure.history`). A second run, to 0.5 us with no step, shifts the threshold of one input device of the p side's dump OTA by 1 mV, and the move of H over the move of the dump OTA's D - H is the offset transfer factor G_HD/G_R.
 
-## C_H for a 2 MHz pole
+## Final cells, extracted core
 
-With C_H = 4.2 pF (cells before this page's runs, OTA already resized) the pole sat at 1.50 MHz at tt, 1.54 at ss_cold, 1.51 at ss_hot and 1.43 at ff_hot: the history node carries about 1.5 pF beside its drawn C_H. Most of it is the TA's 2 pF coupling capacitor, whose TA side the R_f loop holds still at the IF, and the rest is the dump OTA's lag behind H (G_HD / (2 pi f_u)). C_H was therefore cut to 2.7 pF, which puts the effective history capacitance back near the 4.2 pF of the ideal charge-sharing model.
+`make history` at commit 6f5c272 (C_H 3.15 pF and C_B 2.5 pF drawn, the core extracted by signoff with its wiring capacitance, every other block schematic):
 
 | Corner | G_H (uS) | History pole (MHz) | Offset transfer G_HD/G_R |
 |---|---|---|---|
-| tt | 60.1 | 2.00 | 2.35 |
-| ss_cold | 67.7 | 2.07 | 1.79 |
-| ss_hot | 67.5 | 2.00 | 1.79 |
-| ff_hot | 52.5 | 1.87 | 3.82 |
+| tt | 66.8 | 1.95 | 2.11 |
+| ss_cold | 74.1 | 1.98 | 1.63 |
+| ss_hot | 73.7 | 1.92 | 1.64 |
+| ff_hot | 58.8 | 1.86 | 3.45 |
 
-These are from `signoff sim` of the history bench at each corner with the cells of commit cc609c9 and C_H drawn as one 2.7 pF plate per side (a copy of the cells in build/), schematic, before the core was drawn. The pole moves by -6.5% to +3.5% over the corners. G_H follows C_R with the capacitor corner (f_s C_R is 56 uS at tt). The transfer factor of 3.8 at ff_hot sets the limit of row `ota_offset`.
+The pole sits 2.6% below 2 MHz at tt and moves by -4.7% to +1.6% over the corners. G_H is about 12% above f_s C_R (56 uS at tt), because the extraction gives each rotating node 39 to 57 fF of wiring. Each run took about 5 CPU-minutes.
 
-Each run took about 9 CPU-minutes (1.6 us of whole-chain transient).
+## How C_H was chosen
+
+With C_H = 4.2 pF (cells of commit a0b6f05, OTA already resized, schematic) the pole sat at 1.50 MHz at tt, 1.54 at ss_cold, 1.51 at ss_hot and 1.43 at ff_hot: the history node carries about 1.5 pF beside its drawn C_H. Most of it is the TA's 2 pF coupling capacitor, whose TA side the R_f loop holds still at the IF, and the rest is the dump OTA's lag behind H (G_HD / (2 pi f_u)).
+
+| Run | C_H | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| schematic, cells of a0b6f05 | 4.2 pF | 1.50 MHz | 1.54 | 1.51 | 1.43 |
+| schematic, cells of cc609c9 with C_H as one plate | 2.7 pF | 2.00 MHz | 2.07 | 2.00 | 1.87 |
+| extracted core, commit a78f532 | 2.45 pF | 2.28 MHz | 2.32 | 2.23 | 2.13 |
+| extracted core, commit 6f5c272 | 3.15 pF | 1.95 MHz | 1.98 | 1.92 | 1.86 |
+
+On the schematic with 2.7 pF the transfer factor was 2.35 at tt, 1.79 at ss_cold and ss_hot and 3.82 at ff_hot. The larger of the ff_hot figures sets the limit of row `ota_offset`.
