@@ -12,7 +12,7 @@ whatever the supply or the cascode's gate voltage. At ff_hot that sum is -40 mV 
 
 ## Attempts
 
-Each attempt is a set of `op` runs on the schematic (`signoff sim CONFIG op --corner CORNER`) with the cells copied into build/ and changed there. None went into the cells.
+Each attempt is a set of `op` runs on the schematic (`signoff sim CONFIG op --corner CORNER`) with the cells copied into build/ and changed there, and each has its record in runs/saturation_margin/. Only the change of attempt 3 went into the cells.
 
 | Attempt | Change | Result |
 |---|---|---|
