@@ -31,8 +31,9 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - Blocks gain.
      - C_f in series with R_z across R_f. With the buffered dump nodes (R10) the TA's output
        admittance no longer loads the history node at all.
-     - Bench ``transconductor`` prints g_m from the pin (22.0 mS), output capacitance (77 fF) and
-       G_T (110 uS, now unused) at every corner; ``ta_stability`` (bench ``stability``, 105 deg).
+     - Bench ``transconductor`` prints g_m from the pin (22.1 mS), output capacitance (81 fF) and
+       G_T (118 uS, now unused) at every corner; ``ta_stability`` (bench ``stability``, 106 deg; CI
+       run of commit 86456d9).
    * - R3
      - Muting by cutting the TA bias changes alpha from 0.51 to 0.22 to 0.44.
      - Blocks offset.
@@ -54,8 +55,9 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - Conversion window 0.6 to 2.6 us, supply window 1 to 2 us, start-up record 1.3 us; the
        long benches run on a smooth LO with KLU (R13). The steps bench and the supply floor are
        recorded runs outside CI.
-     - Each run's time in ``runs/cpu.md``, from the final CI run. The floor (supply bench without
-       ripple, ``make floor``) is in ``runs/cpu.md``; the two-core run was not made.
+     - Each run's time in ``runs/cpu.md``, from the final CI run: 100.6 CPU-minutes in all (CI
+       run of commit 86456d9). The floor (supply bench without ripple, ``make floor``) is in
+       ``runs/cpu.md``.
    * - R6
      - The comparator's latch pairs add 1.4 to 2.5 mV of offset, and a plain search leaves a full LSB.
      - Blocks offset.
@@ -68,8 +70,8 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - Blocks offset on silicon.
      - The signs are measured on transistors and held by rows.
      - Rows ``comparator_plus``, ``comparator_minus`` (bench ``comparator``) and ``dac_sign``
-       (bench ``dac``: +0.86 mV of differential precharge for one code up at tt). The planted
-       faults come with the model.
+       (bench ``dac``: +0.79 mV of differential precharge for one code up at tt, CI run of commit
+       86456d9). The planted faults that move the model come with it.
    * - R8
      - calibration_time printed as a cycle count can't fail.
      - Row not measured as defined.
@@ -81,35 +83,38 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - Restart switch across R_f for 16 clk_ctl cycles. The PMOS gate is fed from the bias block
        through 1.5 kohm into 3 pF (4.5 ns) and needs none.
      - Bench ``startup`` (row ``startup``) with restart driven as the state machine drives it:
-       0.53 us at tt and 0.84 us at ss_cold, the worst corner (CI run of commit 0565952).
+       0.67 us at tt and 0.84 us at ss_cold, the worst corner, with the extracted core (CI run of
+       commit 86456d9).
    * - R10
      - Mixer node switched at f_LO between the history node and a shared dump at V_cm: its
        capacitance (about 100 fF through C_c) and the TA's output conductance at 900 MHz (about
        300 uS) loaded the history node with 218 uS, and the gain was 25.9 dB.
      - Blocked gain.
      - Each side's dump node is held at its own history voltage by a unity-gain OTA, so the mixer
-       node swings between equal voltages; C_H went from 9 pF to 4.2 pF.
-     - Bench ``steps`` (G_H 59.6 uS, ``runs/steps_tt.md``) and ``conversion`` (40.1 dB at tt,
-       38.2 dB at ss_hot, CI run of commit 0565952).
+       node swings between equal voltages; C_H went from 9 pF to 4.2 pF, and to 3.15 pF drawn (R17).
+     - Bench ``steps`` (G_H 59.6 uS, ``runs/steps_tt.md``) and ``conversion`` (39.4 dB at tt,
+       37.8 dB at ss_hot with the extracted core, CI run of commit 86456d9).
    * - C1
      - 10 mV of 1 MHz supply ripple is amplified about 60 times at the TA output through R_f C_G.
      - Blocks gain at ss_cold.
      - The PMOS gate follows vdd through 1.5 kohm from a vdd-referenced replica, and the NMOS
        gate carries the R_f loop with R_f C_N = 0.5 us (170 kohm, 3 pF).
-     - Bench ``transconductor``, row ``ta_supply_ripple``: 4.3 mV at the TA output for 10 mV on
-       vdd at tt, 7.3 mV at ss_hot. Bench ``conversion`` with the 10 mV ripple on vdd
+     - Bench ``transconductor``, row ``ta_supply_ripple``: 4.4 mV at the TA output for 10 mV on
+       vdd at tt, 7.1 mV at ss_hot (CI run of commit 86456d9). Bench ``conversion`` with the 10 mV ripple on vdd
        (``--at ripple=10m``, outside CI): 40.10 dB at tt (cells of commit fd726d1) and 40.18 dB at
-       ss_cold (commit 0565952), against 40.14 dB and 40.25 dB without it in the CI run of 0565952.
+       ss_cold (commit 0565952), against 40.14 dB and 40.25 dB without it in the CI run of 0565952,
+       on the first circuit's schematic; not rerun on the present cells.
    * - C2
      - A shunt across the RF pins leaves 2.4 mV of a 1 mV in-band tone at the comparator.
      - Blocks offset.
      - Behind a 10 pF input capacitor, a series switch and a shunt to vss in each input.
-     - Bench ``transconductor``, row ``mute_attenuation``: 79 dB at 900.5 MHz at tt, 70 dB at ss_hot.
+     - Bench ``transconductor``, row ``mute_attenuation``: 79 dB at 900.5 MHz at tt, 70 dB at ss_hot
+       (CI run of commit 86456d9).
    * - C3
      - The half unit's polarity was undefined; adding in the code's direction leaves the code one LSB low.
      - Blocks offset.
      - The half unit lowers if_p - if_n by half an LSB (one unit on side n) while on.
-     - Row ``half_sign`` (bench ``dac``: -0.53 of a code's step at tt); the logic bench requires
+     - Row ``half_sign`` (bench ``dac``: -0.52 of a code's step at tt); the logic bench requires
        the best code with a perfect comparator.
    * - R11
      - Each dump OTA's offset reaches H G_HD/G_R times over (about 3.5), and with 3 mV of OTA
@@ -134,7 +139,8 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - CI overruns on two cores.
      - LO and LOB from a smooth tanh source with the same edges (no breakpoints), KLU in the
        whole-chain benches, supply samples started at their settled charges, start-up record 1.3 us.
-     - ``runs/cpu.md``: each bench's CPU time from the final CI run, and the option measurements.
+     - ``runs/cpu.md``: each bench's CPU time from the final CI run (100.6 CPU-minutes, against
+       about 265 before), and the option measurements.
    * - R14
      - The planned model and logic faults would fail nothing.
      - The specification's model and logic faults would be missing.

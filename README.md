@@ -15,25 +15,33 @@ The mixer node of each side is switched between its history node and a dump node
 
 ## Results
 
-Schematic simulations. Each figure names the bench that made it; `signoff sim signoff/seltap.toml BENCH --corner CORNER` runs one. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one.
+Every figure below comes from the CI run of commit 86456d9 (`.ci/run` in a fresh clone), which ended `SIGNOFF PASS` for the drawn core and `SIGNOFF OPEN` for the chain, with every transistor row met and what stays open on `signoff/pending`. The whole-chain benches (conversion, supply, start-up) simulate the core extracted from its layout with its wiring capacitance and every other block on the schematic; the block benches run on the schematic. `signoff sim signoff/seltap.toml BENCH --corner CORNER` runs one. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
-| Figure | tt | Worst corner | Specification | Bench |
-|---|---|---|---|---|
-| Conversion gain at f_LO + 0.5 MHz | 40.1 dB | 38.2 dB (ss_hot) | at least 32 dB | conversion |
-| Rejection of f_LO + 20 MHz | 40.7 dB | 40.4 dB (ss_cold) | at least 30 dB | conversion |
-| Power | 7.71 mW | | at most 12 mW, at tt | conversion |
-| Supply rejection, 10 mV at 1 MHz, worst of 8 mismatch samples | 39.5 dB | | at least 34 dB | supply |
-| OTA phase margin | 80 deg | 73 deg (ff_hot) | at least 60 deg | stability |
-| TA bias loop phase margin | 105 deg | 96 deg (ss_cold) | at least 60 deg | stability |
-| Start-up, en to every self-biased node within 5 mV | 0.53 us | 0.84 us (ss_cold) | at most 1 us | startup |
-| Noise figure, estimate from .noise | 4.7 dB | 5.2 dB (ss_hot) | at most 10 dB (stretch) | noise |
-| Comparator offset sigma, 20 samples | 0.895 mV | | at most 1.0 mV (design review) | comparator |
-| Mute attenuation of an in-band tone | 79 dB | 70 dB (ss_hot) | at least 60 dB (design review) | transconductor |
-| TA output ripple for 10 mV at 1 MHz on vdd | 4.3 mV | 7.3 mV (ss_hot) | at most 20 mV (design review) | transconductor |
-| State machine bench failures | 0 | | 0 | logic (RTL) |
-| Unknown outputs after reset | 0 | | 0 | logic (RTL) |
+| Figure | tt | Worst corner | Specification | Bench | Netlist |
+|---|---|---|---|---|---|
+| Conversion gain at f_LO + 0.5 MHz | 39.4 dB | 37.8 dB (ss_hot) | at least 32 dB | conversion | extracted core |
+| Rejection of f_LO + 20 MHz | 38.4 dB | 38.3 dB (ss_cold) | at least 30 dB | conversion | extracted core |
+| Power | 7.76 mW | | at most 12 mW, at tt | conversion | extracted core |
+| Supply rejection, 10 mV at 1 MHz, worst of 8 mismatch samples | 39.9 dB | | at least 34 dB | supply | extracted core |
+| Start-up, en to every self-biased node within 5 mV | 0.67 us | 0.84 us (ss_cold) | at most 1 us | startup | extracted core |
+| OTA phase margin | 82 deg | 75 deg (ff_hot) | at least 60 deg | stability | schematic |
+| Dump OTA phase margin | 88 deg | 78 deg (ff_hot) | at least 60 deg (design review) | stability | schematic |
+| TA bias loop phase margin | 106 deg | 98 deg (ss_cold) | at least 60 deg | stability | schematic |
+| Noise figure, estimate from .noise | 4.8 dB | 5.3 dB (ff_hot) | at most 10 dB (stretch) | noise | schematic |
+| OTA offset sigma, 20 samples | 1.33 mV | | at most 1.40 mV (design review) | ota | schematic |
+| Comparator offset sigma, 20 samples | 0.895 mV | | at most 1.0 mV (design review) | comparator | schematic |
+| Mute attenuation of an in-band tone | 79 dB | 70 dB (ss_hot) | at least 60 dB (design review) | transconductor | schematic |
+| TA output ripple for 10 mV at 1 MHz on vdd | 4.4 mV | 7.1 mV (ss_hot) | at most 20 mV (design review) | transconductor | schematic |
+| Smallest V_DS - V_DSAT of the devices that must stay saturated | -107 mV | -541 mV (ff_hot, 1.98 V) | at least 50 mV (design review), unmet | op | schematic |
+| History pole of the core alone | 2.75 MHz | 2.74 to 2.77 MHz | 2.51 to 2.90 MHz | core (core.toml) | extracted core |
+| State machine bench failures | 0 | | 0 | logic (RTL) | |
+| Unknown outputs after reset | 0 | | 0 | logic (RTL) | |
 
-Every figure in the table comes from the CI run of commit 0565952 (`.ci/run` in a fresh clone), which ended `SIGNOFF OPEN`: every row of the transistor circuit was met, and what stays open is on `signoff/pending`. The whole transistor chain also calibrated at tt with the state machine in d_cosim (`make cosim`, cells of commit 7fa80c0, before the bias input and V_cm were changed): it found code 31, left -0.44 mV of output offset and raised cal_done 4.82 us after en (`runs/cosim_tt.md`). Not built yet, and so on the pending list: the real-number model with its calibration rows, the drawn core, the logic flow, the datasheet, the planted faults, and a CI within its CPU budget (`runs/cpu.md`).
+The saturation margin is missed by the bias replica's PMOS cascode, which cannot be kept saturated at every corner with its gate on vss; `runs/saturation_margin.md` gives the analysis and three recorded attempts, and the row stays on the pending list. The core's layout is clean in the kit's KLayout deck and in Magic's rules and matches its schematic (`signoff/core.toml`), and both planted faults are caught: the OTA's Miller capacitor at a quarter fails `ota_stability`, and one slip in the common-centroid map fails LVS.
+
+Runs outside CI, each recorded with its commit: the history node of the extracted chain (`make history`, `runs/history.md`) has its pole at 1.95 MHz at tt and 1.86 to 1.98 MHz over the corners; the supply samples at code 000000 (`make supply_code0`, `runs/supply_offsets.md`) give 37.0 dB at worst, and their offsets before trim lie between -7.5 and +4.7 mV; the short benches at eight crossed corners are in `runs/crossed_corners.md`. The whole transistor chain calibrated at tt with the state machine in d_cosim on older cells (`make cosim`, cells of commit 7fa80c0): it found code 31, left -0.44 mV of output offset and raised cal_done 4.82 us after en (`runs/cosim_tt.md`). Not built yet, and so on the pending list: the real-number model with its calibration rows, the logic flow, the datasheet, and the two planted faults that come with them. The CI run took 100.6 CPU-minutes (`runs/cpu.md`).
+
+![Layout of the sampling core](doc/core_layout.png)
 
 ## Using it
 

@@ -1,21 +1,21 @@
 # CPU time of the benches
 
-CPU minutes of each simulation in the CI run of commit 0565952 (`.ci/run` in a fresh clone on this 8-core machine, 38 minutes of wall time). They were read from `ps` every 5 seconds while the run went on, so each figure is up to 5 seconds short. The runs shorter than that are given by the wall time between the first and last files of their folders.
+## Final CI run
+
+CPU minutes of each bench in the CI run of commit 86456d9 (`.ci/run` in a fresh clone with an empty HOME, on this 8-core machine): 14.5 minutes of wall time and 100.6 CPU-minutes in all (100.0 user and 0.6 system, from `time` around `.ci/run`), against the 200 that design review R5 and R13 set. The benches' figures were read from `ps` every 5 seconds while the run went on, so each is up to 5 seconds short per run, and runs shorter than that are left out. The whole-chain benches simulate the extracted core.
 
 | Bench | Runs | CPU minutes, longest run | CPU minutes, all runs |
 |---|---|---|---|
-| supply (8 mismatch samples at tt) | 8 | 17.0 | 124 |
-| conversion | 4 | 22.1 | 85 |
-| startup | 4 | 13.2 | 52 |
-| comparator (20 mismatch samples and 4 corners) | 24 | 0.2 | 2.2 |
-| dac | 4 | 0.5 | 1.3 |
-| noise, stability, transconductor | 4 each | 1 to 3 seconds of wall time each | under 1 |
-| logic (Icarus) and the pytest tests | 1 each | 2 and 23 seconds of wall time | under 1 |
-| all | | | about 265 |
+| supply (8 mismatch samples at tt) | 8 | 7.1 | 45.6 |
+| conversion | 4 | 8.2 | 28.2 |
+| startup | 4 | 4.7 | 15.8 |
+| comparator (20 mismatch samples and 4 corners) | 24 | 0.2 | 2.7 |
+| core (signoff/core.toml, 3 corners) | 3 | 0.7 | 1.9 |
+| dac | 4 | 0.4 | 1.3 |
+| stability (with the planted fault's reruns), klayout DRC, ota, op, noise, transconductor, logic, Magic and netgen, pytest | | each under 0.3 | about 4.5 |
+| all, by `time` | | | 100.6 |
 
-Outside CI, `make floor` took 18.8 minutes of wall time beside the CI run, `make steps` 19.4 minutes for each of its two runs and `make cosim` 77.4 CPU-minutes.
-
-That whole was about a third over the 200 CPU-minutes that the design review set (R5). The changes below bring the three long benches from 261 to about 95 CPU-minutes. The CI run that confirms it, and the run on two cores (`taskset -c 0,1`), have not been made yet.
+The first circuit's CI run (commit 0565952) took about 265 CPU-minutes: supply 124, conversion 85, start-up 52. The smooth LO and KLU below roughly halved the cost per simulated microsecond, the start-up record went from 2 to 1.3 us, and the supply samples start near their settled state. Outside CI, `make history` took about 5 CPU-minutes per corner, `make supply_code0` about 5 per sample and `make crossed` 12.1 CPU-minutes for its 56 runs.
 
 ## Where the time goes
 
@@ -27,7 +27,7 @@ Each variant is the deck that `signoff sim` wrote for the conversion bench at tt
 
 | Variant | CPU seconds | Time points | Rejected | Output, largest difference | Power |
 |---|---|---|---|---|---|
-| PULSE LO, as in CI until now | 103.3 | 17,210 | 35 | | 7.7075 mW |
+| PULSE LO, as in the first circuit's CI | 103.3 | 17,210 | 35 | | 7.7075 mW |
 | PULSE LO with `.options klu` | 85.5 | 17,210 | 35 | none | unchanged |
 | tanh LO | 57.5 | 9,553 | 974 | 0.45 mV | +0.013% |
 | tanh LO with KLU | 45.0 | 9,553 | 974 | 0.45 mV | +0.013% |
@@ -65,17 +65,4 @@ The start-up record is cut from 2 us to 1.3 us. Cut at 1.3 us, the 2 us records 
 
 The supply record stays at 2 us with the window from 1 to 2 us, and each sample now starts near its settled state. Shortening it to 0.5 us of settling and one period did not hold. From V_cm the rotating capacitors' floating start pulled the common mode about 100 mV low, and the offset of code 111111 (27.2 mV at the output) and the common mode settle with time constants near 110 and 150 ns. The deck now sets the history, mixer, buffer and rotating-capacitor nodes to their settled values at the deck's code. That does not reach the mismatch offset of a sample, which was -22 mV and +4.6 mV in samples 1 and 2 and settles with the same 110 ns. In the 2 us records of the two samples, windows from 0.5 to 0.9 us read 37.3 to 38.1 dB in sample 1 and 45.2 to 62.0 dB in sample 2, against 38.60 and 47.77 dB from 1 us. The short window was therefore not adopted.
 
-Two things stay open. Sample 1 reads 38.6 dB (38.46 dB with only the history, mixer and buffer nodes set), below the 39.5 dB that the CI run of 0565952 gave as the worst of eight; it was not checked whether the LO or the start moved it. The figure also moves by 0.5 dB between the windows from 0.9 and from 1 us, so the measurement's own spread at 0.1 mV of output ripple is near 0.01 mV. Both are well inside the 34 dB limit.
-
-## Estimate of CI
-
-| Bench | Runs | CPU minutes per run | CPU minutes |
-|---|---|---|---|
-| conversion, 4 corners | 4 | 8.5 | about 35 |
-| supply, 8 samples at tt | 8 | 4.8 to 6.2 | about 45 |
-| startup, 4 corners | 4 | 3.4 | about 14 |
-| the other benches and the tests, as in the CI run of 0565952 | | | about 4 |
-| extracted core, core configuration, new short rows and planted faults (not built yet) | | | 20 to 30 |
-| all | | | about 120 to 130 |
-
-The per-run figures are the tt runs above. In the CI run of 0565952 the longest run of each bench was within 10% of its mean. That is about 65 minutes on two cores, inside the 120 minutes of R5, if the runs share the two cores without loss.
+Sample 1 read 38.6 dB in these runs (38.46 dB with only the history, mixer and buffer nodes set), below the 39.5 dB that the CI run of 0565952 gave as the worst of eight; in the final CI run, with the resized OTA and C_H, the worst of the eight is 39.9 dB. The figure also moves by 0.5 dB between the windows from 0.9 and from 1 us, so the measurement's own spread at 0.1 mV of output ripple is near 0.01 mV.
