@@ -14,6 +14,7 @@ deps:
 	if [ -n "$$missing" ]; then apt-get update && apt-get install -y $$missing; fi
 	$(PYTHON) -m pip install --quiet numpy scipy pytest
 	@command -v signoff >/dev/null 2>&1 || { echo "signoff is not installed on this machine"; exit 1; }
+	@command -v magic >/dev/null 2>&1 || { echo "magic is not installed on this machine"; exit 1; }
 
 # the test command: the project's own tests, then the whole sign-off
 test: pytest signoff
@@ -41,8 +42,8 @@ picture: doc/core_layout.png
 doc/core_layout.png: build/layout/core.gds layout/core_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/core_png.py
 
-# the main job: conversion gain, rejection and power of the whole chain at tt
-conversion: deps
+# the main job: conversion gain, rejection and power of the whole chain at tt, with the drawn core
+conversion: deps layout
 	signoff sim $(CONFIG) conversion --corner tt
 
 # build/BENCH.toml: the configuration with one more bench, benches/BENCH.sp with its post script
@@ -50,13 +51,13 @@ outside_ci = mkdir -p build && { cat $(CONFIG); printf '\n[[bench]]\nname = "$(1
 
 # the steps bench at tt, muted and unmuted (design review R3, R4); too long for CI, so it
 # runs from a configuration written into build/, which CI does not run
-steps: deps
+steps: deps layout
 	$(call outside_ci,steps,python3 -m measure.steps)
 	signoff sim build/steps.toml steps --corner tt --out build/signoff/steps_muted
 	signoff sim build/steps.toml steps --corner tt --at unmuted=1 --out build/signoff/steps_unmuted
 
 # the numerical floor of the supply bench: the same run without ripple (design review R5)
-floor: deps
+floor: deps layout
 	$(call outside_ci,supply_floor,python3 -m measure.supply --floor $(SUPPLY_WINDOW))
 	signoff sim build/supply_floor.toml supply_floor --corner tt --out build/signoff/supply_floor
 
@@ -98,7 +99,7 @@ build/crossed/%.status:
 
 # G_H, the history pole and the dump OTA's offset transfer on the whole chain at the four
 # corners (design review R11, R17), about 9 CPU-minutes each, recorded in runs/history.md
-history: deps
+history: deps layout
 	$(call outside_ci,history,python3 -m measure.history)
 	for corner in tt ss_cold ss_hot ff_hot; do \
 		signoff sim build/history.toml history --corner $$corner --out build/signoff/history_$$corner \
@@ -106,7 +107,7 @@ history: deps
 	cat build/history_*.log
 
 # the supply bench's eight mismatch samples at trim code 000000 rather than 111111, outside CI
-supply_code0: deps
+supply_code0: deps layout
 	mkdir -p build && { cat $(CONFIG); printf '\n[[bench]]\nname = "supply_code0"\ndeck = "benches/supply.sp"\npost = "python3 -m measure.supply $(SUPPLY_WINDOW)"\nminutes = 40\n'; \
 	  printf '\n[[spec]]\nname = "supply_rejection_code0"\nfigure = "supply_code0.rejection_db"\nmin = 34\nunit = "dB"\nsamples = 8\nat = {code = 0}\n'; \
 	  printf 'about = "Supply rejection at trim code 000000, worst of the mismatch run, outside CI"\n'; } > build/supply_code0.toml

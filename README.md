@@ -50,7 +50,7 @@ The sign-off tool `signoff` is needed; it is installed on the project's machines
 Two commands do all the set-up on a fresh machine:
 
 ```
-make conversion   # installs what it needs, then the whole chain converts two tones at tt
+make conversion   # installs what it needs, draws the core, then the whole chain converts two tones at tt
 make test         # the project's tests, the core's layout, then signoff run on signoff/core.toml and signoff/seltap.toml
 ```
 
