@@ -56,7 +56,8 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
        long benches run on a smooth LO with KLU (R13). The steps bench and the supply floor are
        recorded runs outside CI.
      - Each run's time in ``runs/cpu.md``, from the final CI run: 100.6 CPU-minutes in all (CI
-       run of commit 86456d9). The floor (supply bench without ripple, ``make floor``) is in
+       run of commit 86456d9). On two cores (``taskset -c 0,1``, commit 668014b) the whole check
+       took 39.3 minutes. The floor (supply bench without ripple, ``make floor``) is in
        ``runs/cpu.md``.
    * - R6
      - The comparator's latch pairs add 1.4 to 2.5 mV of offset, and a plain search leaves a full LSB.

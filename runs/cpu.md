@@ -15,6 +15,10 @@ CPU minutes of each bench in the CI run of commit 86456d9 (`.ci/run` in a fresh 
 | stability (with the planted fault's reruns), klayout DRC, ota, op, noise, transconductor, logic, Magic and netgen, pytest | | each under 0.3 | about 4.5 |
 | all, by `time` | | | 100.6 |
 
+## Two cores
+
+The same check at commit 668014b (the figures above plus their documents), `.ci/run` in a fresh clone under `taskset -c 0,1`, took 39.3 minutes of wall time and 77.6 CPU-minutes (77.1 user, 0.5 system), inside the 120 minutes that a two-core machine allows. With two runs at a time each run costs less CPU than with eight: supply 36.2, conversion 20.7, startup 11.7, core 1.8, comparator 1.8 and dac 1.0 CPU-minutes, read from `ps` every 5 seconds. Its verdicts and figures were those of the 8-core run.
+
 The first circuit's CI run (commit 0565952) took about 265 CPU-minutes: supply 124, conversion 85, start-up 52. The smooth LO and KLU below roughly halved the cost per simulated microsecond, the start-up record went from 2 to 1.3 us, and the supply samples start near their settled state. Outside CI, `make history` took about 5 CPU-minutes per corner, `make supply_code0` about 5 per sample and `make crossed` 12.1 CPU-minutes for its 56 runs.
 
 ## Where the time goes
