@@ -52,3 +52,15 @@ The operating-point bench put the TA's PMOS cascode 17 mV above V_DSAT at ff_hot
 
 ## Bias replica's cascode in triode
 The cascode of the TA's PMOS replica in the bias block is in triode at tt, ss_hot and ff_hot (-541 mV at ff_hot). With its gate on vss and its drain on vbpt, the margins of the TA's input and the replica's cascode add up to V_SG - 2 V_DSAT of the replica, which is negative at ff_hot whatever the cascode's gate voltage. Three attempts are recorded in `runs/saturation_margin.md`, and the row `saturation_margin` stays unmet with that figure.
+
+## Core layout: metal1 area and MiM contact errors
+The first drawn core had two kinds of DRC error. The unused lower gate pad of every switch was below the minimum metal1 area, and Magic flagged the MiM cap contact width wherever a via4 of the met5 strips lay across the edge of a unit's via3 array. Every gate pad is now enlarged, and the met5 tracks moved 0.4 um so that each via4 lands wholly inside the array.
+
+## Core bench read 17.6 MHz for the history pole
+Read every slot, the history node of the core alone did not settle as one exponential, because each switch and phase line leaves its own charge and the pattern repeats with the rotation. The measurement now averages one whole rotation (eight slots for H, two frames for B) before fitting, and reads B in the middle of a slot, away from the share.
+
+## Coupling of 18 fF between the two buffer nodes
+In the first extracted core the p and n source lines of the share switches ran side by side across the whole switch row, which coupled b_p and b_n by 18 fF. They now stop at their own switch slices.
+
+## Supply samples starting 100 mV low
+With only the history and buffer nodes set to V_cm at the start, the rotating capacitors and mixer nodes began at the floating operating point, and their first share pulled the output common mode about 100 mV low, settling with a time constant near 150 ns. The supply deck now sets every storage node of the core and the mixer nodes to their settled values for the deck's code. A sample's own mismatch offset still settles with a time constant near 110 ns, so the record stays at 2 us.
