@@ -66,14 +66,13 @@ def main(argv=None):
     # offset transfer: both records over the same settled window before the step
     offset = wrdata.read(folder / args.offset_file, scale="time")
     start, stop = args.t_step - args.settled, args.t_step
-    shift = {}
-    for name, rec in (("nominal", record), ("offset", offset)):
-        shift[name] = (window_mean(rec, args.h_p, start, stop) - window_mean(rec, args.h_n, start, stop),
-                       window_mean(rec, args.d_p, start, stop) - window_mean(rec, args.h_p, start, stop))
-    dump_move = shift["offset"][1] - shift["nominal"][1]
+    means = [{column: window_mean(rec, column, start, stop) for column in (args.h_p, args.h_n, args.d_p)}
+             for rec in (record, offset)]
+    nominal, shifted = ([mean[args.h_p] - mean[args.h_n], mean[args.d_p] - mean[args.h_p]] for mean in means)
+    dump_move = shifted[1] - nominal[1]
     if abs(dump_move) < 1e-5:
         raise MeasureError(f"the dump OTA's output moved by {dump_move * 1e3:.3g} mV: no offset applied")
-    history_move = shift["offset"][0] - shift["nominal"][0]
+    history_move = shifted[0] - nominal[0]
     cli.report("dump_offset_mv", 1e3 * dump_move)
     cli.report("offset_transfer", history_move / dump_move)
 
