@@ -1,8 +1,7 @@
 ota: input offset of one OTA in unity gain
-* The OTA follows a buffer capacitor held at V_cm, loaded as at the IF output (2 pF and a
-* comparator input's worth of wire). Over the mismatch samples the output minus the input is
-* its offset, which reaches the IF output once from the output OTAs and G_HD/G_R times from
-* the dump OTAs.
+* The OTA follows V_cm from the bench, loaded by the 2 pF IF load and its wire estimate. Over
+* the mismatch samples the output minus the input is its offset, which reaches the IF output
+* once from the output OTAs and G_HD/G_R times from the dump OTAs.
 
 .param ota_vcm=0.3
 vdd vdd 0 {vdd}

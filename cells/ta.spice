@@ -33,7 +33,7 @@ xrbp vbpt gp vss sky130_fd_pr__res_high_po w=0.69 l=3.2
 
 * input pair: about 14 mS each at 1.5 mA in tt
 * The output sits at the NMOS V_GS, through R_f. At w=150 that left the PMOS cascode 17 mV
-* above V_DSAT at ff_hot; w=300 lowers V_GS and gives it 63 mV.
+* above V_DSAT at ff_hot; w=300 lowers V_GS and gives it 59 mV.
 xmp dp gp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=20 ad=43.5 as=47.8 pd=156 ps=171
 xmn dn gn vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=20 ad=43.6 as=52.2 pd=156 ps=187
 
