@@ -38,7 +38,9 @@ def test_benches_pass():
     assert found["reset_unknowns"] == 0
     assert found["failures"] == 0
     assert found["calibration_cycles"] == 136
-    assert 0 < found["max_residual_mv"] <= 0.325
+    # half an LSB, and the band where the plant's settling decides a tie between two codes
+    assert 0 < found["max_residual_mv"] <= 0.325 + 0.020
+    assert found["near_ties"] < 5
 
 
 def test_missing_rtl_fails(tmp_path):

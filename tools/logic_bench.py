@@ -11,6 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_DIR = ROOT / "tests" / "logic"
 CASES = ROOT / "tests" / "cases" / "logic_sar.txt"
+PLANT = ROOT / "tests" / "cases" / "logic_plant.txt"
+MODEL = [ROOT / "model" / name for name in ("model_params.sv", "seltap_side.sv", "seltap_model.sv")]
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
 
@@ -29,10 +31,10 @@ def run(command, work):
     return result.stdout
 
 
-def simulate(bench, rtl, work, plusargs):
+def simulate(bench, sources, work, plusargs):
     binary = Path(work) / f"{bench}.vvp"
     run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", binary,
-         BENCH_DIR / f"{bench}.sv", rtl], work)
+         *sources, BENCH_DIR / f"{bench}.sv"], work)
     output = run(["vvp", "-n", binary, *plusargs], work)
     (Path(work) / f"{bench}.log").write_text(output)
 
@@ -61,8 +63,9 @@ def main():
     # Keep the logs in the sign-off run folder, else work in a scratch folder
     with tempfile.TemporaryDirectory(prefix="logic_") as scratch:
         work = os.environ.get("SIGNOFF_DIR") or scratch
-        reset = simulate("tb_reset", rtl.resolve(), work, [])
-        sar = simulate("tb_sar", rtl.resolve(), work, [f"+cases={CASES}", *sar_plusargs])
+        reset = simulate("tb_reset", [rtl.resolve()], work, [])
+        sar = simulate("tb_sar", [*MODEL, rtl.resolve()], work,
+                       [f"+cases={CASES}", f"+params={PLANT}", *sar_plusargs])
 
     # A reset bench that checked nothing must not read as clean
     if require(reset, "reset_checks", "tb_reset") <= 0:
@@ -72,6 +75,7 @@ def main():
 
     print(f"reset_unknowns = {int(require(reset, 'reset_unknowns', 'tb_reset'))}")
     print(f"failures = {int(require(sar, 'failures', 'tb_sar'))}")
+    print(f"near_ties = {int(require(sar, 'near_ties', 'tb_sar'))}")
     print(f"max_residual_mv = {require(sar, 'max_residual_mv', 'tb_sar'):.4f}")
     print(f"calibration_cycles = {int(require(sar, 'calibration_cycles', 'tb_sar'))}")
     print(f"calibration_us = {require(sar, 'calibration_us', 'tb_sar'):.3f}")

@@ -1,12 +1,16 @@
-// Calibration of seltap_ctrl around a real-number model of the output offset and comparator
+// Calibration of seltap_ctrl around the real-number model of the chain
 `timescale 1ns / 1ps
 
 module tb_sar;
 
-    localparam real PERIOD = 35.56;
+    localparam real T_LO = 1.0e3 / 900.0;
     localparam real LSB = 0.65e-3;
     localparam int SWEEP_POINTS = 128;
     localparam real SWEEP_LIMIT = 20.0e-3;
+
+    // The plant settles each 16-cycle step to about 10 uV, so where an offset lies within
+    // TIE_BAND of the midpoint between two codes either one is a correct end of the search.
+    localparam real TIE_BAND = 20.0e-6;
 
     // Planned cycles, counted in clk_ctl edges from the rise of en
     localparam int SYNC_EDGE = 2;
@@ -19,7 +23,7 @@ module tb_sar;
 
     logic clk_ctl = 1'b0;
     logic en = 1'b0;
-    logic dec = 1'b0;
+    logic dec;
     logic mute;
     logic restart;
     logic [5:0] code;
@@ -28,7 +32,17 @@ module tb_sar;
     logic cal_done;
     logic [5:0] trim;
 
-    always #(PERIOD / 2) clk_ctl = ~clk_ctl;
+    // LO, and clk_ctl rising at the start of every frame of 32 LO cycles, as the model rotates
+    logic lo = 1'b0;
+    int unsigned lo_count = 0;
+
+    initial forever begin
+        #(T_LO / 2.0) lo = 1'b1;
+        if (lo_count % 32 == 0) clk_ctl = 1'b1;
+        if (lo_count % 32 == 16) clk_ctl = 1'b0;
+        lo_count++;
+        #(T_LO / 2.0) lo = 1'b0;
+    end
 
     seltap_ctrl dut (
         .clk_ctl (clk_ctl),
@@ -43,24 +57,26 @@ module tb_sar;
         .trim    (trim)
     );
 
-    // Plant
+    // Plant: the model with its parameters from +params=FILE. Each case sets the output OTA's
+    // offset on side p, the comparator's offset and sign and the DAC's step and sign in the model
+    // itself, and every other offset in the file is zero.
     real v_offset = 0.0;
     real v_cmp_offset = 0.0;
     real dac_sign = 1.0;
     int cmp_invert = 0;
+    real quiet = 0.0;
+    real if_p;
+    real if_n;
 
-    function automatic real plant_out(input logic [5:0] dac_code, input logic half_on);
-        plant_out = v_offset + LSB * ($itor(dac_code) - 31.5) * dac_sign - (half_on ? LSB / 2.0 : 0.0);
-    endfunction
-
-    // The comparator resolves shortly after the strobe rises and its SR latch holds the
-    // decision until the next strobe.
-    always @(posedge strobe)
-        dec <= #2 ((plant_out(code, half) + v_cmp_offset) > 0.0) ^ (cmp_invert != 0);
+    seltap_model plant (
+        .lo(lo), .en(en), .mute(mute), .half(half), .strobe(strobe), .code(code),
+        .rf_p(quiet), .rf_n(quiet), .if_p(if_p), .if_n(if_n), .dec(dec)
+    );
 
     // Results
     int failures = 0;
     int cases = 0;
+    int near_ties = 0;
     real max_residual = 0.0;
 
     task automatic fail(input string what);
@@ -69,6 +85,12 @@ module tb_sar;
             $display("FAIL: %s (offset %0.3f mV, comparator %0.3f mV)", what, v_offset * 1e3,
                      v_cmp_offset * 1e3);
     endtask
+
+    function automatic real code_residual(input logic [5:0] c);
+        real residual;
+        residual = v_offset + LSB * ($itor(c) - 31.5) * dac_sign + v_cmp_offset;
+        return residual < 0.0 ? -residual : residual;
+    endfunction
 
     function automatic int best_code();
         real best = 1.0e9;
@@ -101,6 +123,10 @@ module tb_sar;
 
         v_offset = offset;
         v_cmp_offset = cmp_offset;
+        plant.side_p.os_out = offset;
+        plant.cmp_offset = cmp_offset;
+        plant.cmp_sign = cmp_invert ? -1.0 : 1.0;
+        plant.dac_step = LSB * dac_sign;
         cases++;
 
         // Rise of en away from the clock edge
@@ -134,12 +160,14 @@ module tb_sar;
         // Final code against the exhaustive sweep
         final_code = code;
         expected = best_code();
-        if (final_code !== 6'(expected))
+        if (final_code !== 6'(expected) && code_residual(final_code) - code_residual(expected) <= 2.0 * TIE_BAND)
+            near_ties++;
+        else if (final_code !== 6'(expected))
             fail($sformatf("final code %0d, best code %0d", final_code, expected));
         residual = v_offset + LSB * ($itor(final_code) - 31.5) * dac_sign;
         if (residual < 0.0) residual = -residual;
         if (in_sweep) begin
-            if (residual > LSB / 2.0)
+            if (residual > LSB / 2.0 + TIE_BAND)
                 fail($sformatf("residual %0.4f mV above half an LSB", residual * 1e3));
             if (residual > max_residual) max_residual = residual;
         end
@@ -217,6 +245,7 @@ module tb_sar;
             fail($sformatf("cal_done after %0d edges, planned %0d", done_edges, DONE_EDGE));
 
         $display("cases = %0d", cases);
+        $display("near_ties = %0d", near_ties);
         $display("max_residual_mv = %0.4f", max_residual * 1e3);
         $display("calibration_cycles = %0d", done_edges);
         $display("calibration_us = %0.3f", calibration_ns * 1e-3);

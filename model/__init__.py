@@ -1,0 +1,1 @@
+"""Real-number model of Seltap: block runs, the Icarus benches and their figures."""

@@ -1,0 +1,225 @@
+"""Offset before and after trim and calibration time of the model, calibrated by the RTL."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+from model import simulate
+
+F_LO = 900e6
+ADDED_OFFSET = 10e-3
+CODES = 64
+
+
+class Calibration:
+    """One record of tb_calibration: the output trace, the strobes and the final code."""
+
+    def __init__(self, t_en, time, output, done, strobes, trim, cal_done):
+        self.t_en = t_en
+        self.time = time
+        self.output = output
+        self.done = done
+        self.strobes = strobes
+        self.trim = trim
+        self.cal_done = cal_done
+
+
+def read_calibration(path):
+    t_en = None
+    rows = []
+    strobes = []
+    final = None
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        try:
+            if fields[0] == "en" and len(fields) == 2:
+                t_en = float(fields[1]) * 1e-9
+            elif fields[0] == "trace" and len(fields) == 6:
+                code, half, done = (int(field) for field in fields[3:])
+                rows.append((float(fields[1]) * 1e-9, float(fields[2]), done))
+            elif fields[0] == "strobe" and len(fields) == 4:
+                strobes.append((float(fields[1]) * 1e-9, float(fields[2]), int(fields[3])))
+            elif fields[0] == "final" and len(fields) == 3:
+                final = (int(fields[1]), int(fields[2]))
+            else:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}:{number}: cannot read '{line}'") from None
+    if t_en is None or final is None or len(rows) < 2:
+        raise MeasureError(f"{path} is incomplete (no en, final line or trace)")
+    if len(strobes) != 6:
+        raise MeasureError(f"{path} has {len(strobes)} strobes where the search makes 6")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path} holds a non-finite value or an unordered time")
+    return Calibration(t_en, table[:, 0], table[:, 1], table[:, 2], strobes, *final)
+
+
+def read_sweep(path):
+    values = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        try:
+            if fields[0] != "sweep" or len(fields) != 3:
+                raise ValueError
+            code, value = int(fields[1]), float(fields[2])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}:{number}: cannot read '{line}'") from None
+        if code in values or not 0 <= code < CODES or not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: bad or repeated code {code}")
+        values[code] = value
+    if len(values) != CODES:
+        raise MeasureError(f"{path} has {len(values)} codes of {CODES}")
+    return np.array([values[code] for code in range(CODES)])
+
+
+def lsb(sweep):
+    """Output step of one code over the sweep (signed: positive when a code up raises the output)."""
+    step = (sweep[-1] - sweep[0]) / (CODES - 1)
+    if step == 0:
+        raise MeasureError("the output does not move with the code")
+    return step
+
+
+def best_code(sweep, comparator_offset):
+    """The code an ideal search with this comparator balances: output plus comparator offset nearest 0."""
+    return int(np.argmin(np.abs(np.asarray(sweep) + comparator_offset)))
+
+
+def settle_time(record, tolerance):
+    """Time from en until the output stays within tolerance of its last value."""
+    final = record.output[-1]
+    after = record.time >= record.t_en
+    outside = np.flatnonzero(after & (np.abs(record.output - final) > tolerance))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= record.time.size:
+        raise MeasureError("the output never settles within the record")
+    settled = record.time[last + 1]
+    if record.time[-1] - settled < 0.5e-6:
+        raise MeasureError("the output settles less than 0.5 us before the record ends")
+    return settled - record.t_en
+
+
+def block_parameters(work):
+    """Parameters from the block runs of this corner and sample."""
+    from model import blocks
+
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run as a signoff command bench)")
+    return blocks.run_blocks(Path(work) / "blocks", header, netlist, simulate.ROOT)
+
+
+def read_params(path):
+    """A parameter file as simulate.write_params writes it."""
+    params = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            name, value = fields
+            params[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: cannot read '{line}'") from None
+        if not math.isfinite(params[name]):
+            raise MeasureError(f"{path}:{number}: {name} is not finite")
+    return params
+
+
+def run_search_files(params, work):
+    """Compile and run both benches once on the parameters given, as a test would."""
+    params = dict(params, f_lo_hz=F_LO)
+    simulate.compile_bench("tb_calibration", work, with_rtl=True)
+    simulate.compile_bench("tb_sweep", work)
+    return run_search(params, work, "test", 0.0)
+
+
+def run_search(params, work, name, extra_offset):
+    adjusted = dict(params)
+    adjusted["os_out_p_v"] = params["os_out_p_v"] + extra_offset
+    params_file = Path(work) / f"params_{name}.txt"
+    simulate.write_params(params_file, adjusted)
+
+    calibration_vvp = Path(work) / "tb_calibration.vvp"
+    sweep_vvp = Path(work) / "tb_sweep.vvp"
+    trace = Path(work) / f"calibration_{name}.txt"
+    sweep = Path(work) / f"sweep_{name}.txt"
+    simulate.simulate(calibration_vvp, work, [f"+params={params_file}", f"+trace={trace}"])
+    simulate.simulate(sweep_vvp, work, [f"+params={params_file}", f"+trace={sweep}"])
+    return read_calibration(trace), read_sweep(sweep)
+
+
+def report(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is {value}")
+    print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--params", help="a parameter file in place of the block runs")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        raise MeasureError("no folder: set SIGNOFF_DIR or give --dir")
+    work = Path(args.dir)
+    work.mkdir(parents=True, exist_ok=True)
+
+    params = read_params(args.params) if args.params else block_parameters(work)
+    params["f_lo_hz"] = F_LO
+
+    simulate.compile_bench("tb_calibration", work, with_rtl=True)
+    simulate.compile_bench("tb_sweep", work)
+
+    # Offsets before and after trim, as the sample draws them
+    plain, plain_sweep = run_search(params, work, "plain", 0.0)
+    report("offset_before_mv", 1e3 * plain.strobes[0][1])
+    report("offset_after_mv", 1e3 * abs(plain.output[-1]))
+    report("final_code", plain.trim)
+    report("lsb_mv", 1e3 * lsb(plain_sweep))
+
+    # Calibration time with the offset moved both ways. A search that ends more than one
+    # code from the best code has not converged, so it gets no time.
+    times = []
+    for name, extra in (("plus", ADDED_OFFSET), ("minus", -ADDED_OFFSET)):
+        record, sweep = run_search(params, work, name, extra)
+        best = best_code(sweep, params["cmp_offset_v"])
+        if not record.cal_done:
+            print(f"calibration {name}: cal_done never rose", file=sys.stderr)
+            return
+        if abs(record.trim - best) > 1:
+            print(f"calibration {name}: final code {record.trim} is {abs(record.trim - best)} codes "
+                  f"from the best code {best}; no time is given", file=sys.stderr)
+            return
+        times.append(settle_time(record, abs(lsb(sweep)) / 2))
+        print(f"calibration {name}: final code {record.trim}, best code {best}, "
+              f"settled {1e6 * times[-1]:.3f} us after en", file=sys.stderr)
+    report("time_us", 1e6 * max(times))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"calibration: {error}")
