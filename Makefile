@@ -133,3 +133,25 @@ $(COSIM)/cosim_tt.txt: cosim/calibration_tt.sp cosim/.spiceinit $(COSIM)/seltap_
 	cd $(COSIM) && ROOT=$(ROOT) SPICE_USERINIT_DIR=$(ROOT)/cosim \
 		/usr/bin/time -f "%U %S" -o cpu.txt ngspice -b $(ROOT)/cosim/calibration_tt.sp > ngspice.log 2>&1
 	test -s $@
+
+# the model at tt and ss_hot (the corner of least gain) with its own block runs: gain against
+# IF, rejection against blocker offset and one transistor run at f_LO + 8 MHz, recorded in
+# runs/model_curves.md; the tables and the parameters at tt are copied into runs/ for the plots
+MODEL_CELLS = ["ta", "bias", "mixer", "phase_driver", "core", "dac", "ota", "comparator"]
+MODEL_CORNERS = tt ss_hot
+.PHONY: model_curves plots
+model_curves: deps layout
+	mkdir -p build && { cat $(CONFIG); printf '\n[[bench]]\nname = "curves"\ncommand = "python3 -m model.curves --check"\ncell = $(MODEL_CELLS)\nminutes = 60\n'; } > build/curves.toml
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim build/curves.toml curves --corner $$corner --out build/signoff/curves_$$corner \
+			> build/curves_$$corner.log 2>&1 & done; wait
+	for corner in $(MODEL_CORNERS); do \
+		run=build/signoff/curves_$$corner/spec/curves/$$corner; \
+		cp $$run/gain_if.csv runs/model_gain_if_$$corner.csv && cp $$run/rejection.csv runs/model_rejection_$$corner.csv && \
+		{ echo "# block runs at $$corner, written by make model_curves"; cat $$run/params.txt; } > runs/model_params_$$corner.txt \
+		|| exit 1; done
+	cat build/curves_*.log
+
+# the datasheet's curves, drawn from the recorded runs (runs/model_*.csv and runs/model_params_tt.txt)
+plots:
+	$(PYTHON) tools/plots.py

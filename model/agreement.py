@@ -46,9 +46,13 @@ def inside(time, start, stop):
     return (time >= start) & (time <= stop)
 
 
-def transistor_gain(work, header, netlist):
+def transistor_gain(work, header, netlist, f_if=F_IF):
     deck = Path(work) / "chain_run.sp"
     body = (simulate.ROOT / "model" / "chain.sp").read_text().split("\n", 1)[1]
+    if f_if != F_IF:
+        if body.count(" fif=1e6 ") != 1:
+            raise MeasureError("model/chain.sp does not set fif=1e6 once")
+        body = body.replace(" fif=1e6 ", f" fif={f_if:g} ")
     deck.write_text(f"* chain\n.include {header}\n.include {netlist}\n"
                     + body.replace("$ROOT", str(simulate.ROOT)))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
@@ -58,8 +62,8 @@ def transistor_gain(work, header, netlist):
     record = wrdata.read(Path(work) / "chain.txt", scale="time")
     window = inside(record.scale, START, STOP)
     time = record.scale[window]
-    rf_in = input_amplitude(time, (record["v(rf_p)"] - record["v(rf_n)"])[window], F_IF)
-    if_out = output_amplitude(time, (record["v(if_p)"] - record["v(if_n)"])[window], F_IF)
+    rf_in = input_amplitude(time, (record["v(rf_p)"] - record["v(rf_n)"])[window], f_if)
+    if_out = output_amplitude(time, (record["v(if_p)"] - record["v(if_n)"])[window], f_if)
     return if_out / rf_in, rf_in
 
 

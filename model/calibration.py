@@ -135,7 +135,7 @@ def read_params(path):
         raise MeasureError(f"cannot read {path}: {error}") from error
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
-        if not fields:
+        if not fields or fields[0].startswith("#"):
             continue
         try:
             name, value = fields

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's curves from the recorded model runs in runs/."""
+
+import argparse
+import csv
+import sys
+import tempfile
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import calibration  # noqa: E402
+
+CORNERS = {"tt": "tt (1.8 V, 27 C)", "ss_hot": "ss_hot (1.62 V, 85 C)"}
+
+
+def read_csv(path):
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"plots: {path} holds no rows")
+    return rows
+
+
+def small_figure():
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    axes.grid(True, which="both", alpha=0.3)
+    return figure, axes
+
+
+def gain_against_if(runs, out):
+    figure, axes = small_figure()
+    for corner, label in CORNERS.items():
+        rows = read_csv(runs / f"model_gain_if_{corner}.csv")
+        axes.semilogx([float(row["if_mhz"]) for row in rows], [float(row["gain_db"]) for row in rows],
+                      marker="o", markersize=3, label=label)
+    axes.axhline(32, color="grey", linestyle="--", linewidth=1)
+    axes.set_xlabel("IF (MHz)")
+    axes.set_ylabel("Conversion gain (dB)")
+    axes.set_title("Gain against IF, model", fontsize=10)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def rejection_against_offset(runs, out):
+    figure, axes = small_figure()
+    for corner, label in CORNERS.items():
+        rows = read_csv(runs / f"model_rejection_{corner}.csv")
+        axes.semilogx([float(row["offset_mhz"]) for row in rows], [float(row["rejection_db"]) for row in rows],
+                      marker="o", markersize=3, label=label)
+    axes.axhline(30, color="grey", linestyle="--", linewidth=1)
+    axes.set_xlabel("Blocker offset from f_LO (MHz)")
+    axes.set_ylabel("Rejection (dB)")
+    axes.set_title("Blocker rejection, model", fontsize=10)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def calibration_trace(runs, out):
+    params = calibration.read_params(runs / "model_params_tt.txt")
+    params["os_out_p_v"] += calibration.ADDED_OFFSET
+    with tempfile.TemporaryDirectory() as work:
+        record, _ = calibration.run_search_files(params, work)
+    figure, axes = small_figure()
+    time = 1e6 * (record.time - record.t_en)
+    axes.plot(time, 1e3 * record.output, linewidth=1)
+    for strobe_time, _, code in record.strobes:
+        axes.axvline(1e6 * (strobe_time - record.t_en), color="grey", linewidth=0.5)
+        axes.annotate(str(code), (1e6 * (strobe_time - record.t_en), 1e3 * record.output.max()),
+                      fontsize=7, ha="right", va="top")
+    axes.set_xlim(0, time[-1])
+    axes.set_xlabel("Time from en (us)")
+    axes.set_ylabel("if_p - if_n (mV)")
+    axes.set_title("Calibration at tt with 10 mV of added offset, model", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", default=ROOT / "runs", type=Path)
+    parser.add_argument("--out", default=ROOT / "doc", type=Path)
+    args = parser.parse_args()
+    gain_against_if(args.runs, args.out / "gain_if.png")
+    rejection_against_offset(args.runs, args.out / "rejection.png")
+    calibration_trace(args.runs, args.out / "calibration.png")
+
+
+if __name__ == "__main__":
+    main()
