@@ -12,7 +12,8 @@ DECKS = Path(__file__).parent / "blocks"
 ROOT = Path(__file__).resolve().parent.parent
 
 FIGURES = {
-    "ta": ["gm_p_s", "gm_n_s", "conv_gm_p_s", "conv_gm_n_s", "mute_ratio", "g_hd_p_s", "g_hd_n_s"],
+    "ta": ["gm_p_s", "gm_n_s", "conv_gm_p_s", "conv_gm_n_s", "mute_ratio", "g_hd_p_s", "g_hd_n_s",
+           "c_if_p_f", "c_if_n_f"],
     "ota": ["os_out_p_v", "os_out_n_v", "os_dump_p_v", "os_dump_n_v",
             "fu_out_p_hz", "fu_out_n_hz", "fu_dump_p_hz", "fu_dump_n_hz"],
     "comparator": ["cmp_sign", "cmp_delay_s", "cmp_offset_v"],

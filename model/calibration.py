@@ -123,7 +123,10 @@ def block_parameters(work):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run as a signoff command bench)")
-    return blocks.run_blocks(Path(work) / "blocks", header, netlist, simulate.ROOT)
+    try:
+        return blocks.run_blocks(work, header, netlist, simulate.ROOT)
+    except blocks.BlockError as error:
+        raise MeasureError(f"block runs: {error}") from error
 
 
 def read_params(path):

@@ -25,6 +25,7 @@ module seltap_side #(
     real mute_ratio;
     real g_hd;
     real c_h;
+    real c_if;
     real c_r;
     real c_b;
     real os_out;
@@ -40,7 +41,10 @@ module seltap_side #(
         gm = lookup({"conv_gm_", SIDE, "_s"});
         mute_ratio = lookup("mute_ratio");
         g_hd = lookup({"g_hd_", SIDE, "_s"});
+        // The TA's coupling capacitor, held on its TA side at the IF, adds c_if to H there
         c_h = lookup({"c_h_", SIDE, "_f"});
+        c_if = lookup({"c_if_", SIDE, "_f"});
+        c_h += c_if;
         c_r = lookup({"c_r_", SIDE, "_f"});
         c_b = lookup({"c_b_", SIDE, "_f"});
         os_out = lookup({"os_out_", SIDE, "_v"});

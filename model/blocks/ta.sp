@@ -42,10 +42,10 @@ xta_n rf_n x_n gn_n gn_n vbpt vcasn restart mute vdd 0 ta
 
 * mixer, history and dump nodes held
 xmix lo_p lo_n x_p x_n h_p h_n d_p d_n vdd 0 mixer
-vh_p h_p 0 0.3
-vh_n h_n 0 0.3
-vd_p d_p 0 0.3
-vd_n d_n 0 0.3
+vh_p h_p 0 dc 0.3 sin(0.3 0 4e6)
+vh_n h_n 0 dc 0.3 sin(0.3 0 4e6)
+vd_p d_p 0 dc 0.3 sin(0.3 0 4e6)
+vd_n d_n 0 dc 0.3 sin(0.3 0 4e6)
 
 * mixer nodes held for the AC runs only, through 1 mohm there and 1 Tohm otherwise
 rxhold_p x_p xhold_p 1e12
@@ -130,8 +130,8 @@ set conv_gm_n = "$&conv_gm_n"
 * The first ten LO cycles carry the start.
 alter @vrf_p[sin] = [ 0.9 0 915e6 ]
 alter @vrf_n[sin] = [ 0.9 0 915e6 ]
-alter vd_p dc=0.31
-alter vd_n dc=0.31
+alter @vd_p[sin] = [ 0.31 0 4e6 ]
+alter @vd_n[sin] = [ 0.31 0 4e6 ]
 tran 20p 45n 0 40p
 let start = 20*tlo
 let stop = 40*tlo
@@ -143,13 +143,37 @@ meas tran qh_n_start find qh_n at=start
 meas tran qh_n_stop find qh_n at=stop
 let g_hd_p = (qh_p_stop - qh_p_start)/(stop - start)/10m
 let g_hd_n = (qh_n_stop - qh_n_start)/(stop - start)/10m
+set g_hd_p = "$&g_hd_p"
+set g_hd_n = "$&g_hd_n"
+
+* Capacitance on H at the IF: H and D move together by 10 mV at 4 MHz. The TA's coupling
+* capacitor, whose TA side the R_f loop holds at the IF, takes its charge through the mixer
+* node from both, which lowers the history pole. One period is fitted after 50 ns.
+alter @vd_p[sin] = [ 0.3 10m 4e6 ]
+alter @vd_n[sin] = [ 0.3 10m 4e6 ]
+alter @vh_p[sin] = [ 0.3 10m 4e6 ]
+alter @vh_n[sin] = [ 0.3 10m 4e6 ]
+tran 20p 300n 0 40p
+let start = 50n
+let stop = 300n
+let wave = 2*pi*4e6*time
+let qc_p = integ(i(vh_p)*cos(wave))
+let qc_n = integ(i(vh_n)*cos(wave))
+meas tran qc_p_start find qc_p at=start
+meas tran qc_p_stop find qc_p at=stop
+meas tran qc_n_start find qc_n at=start
+meas tran qc_n_stop find qc_n at=stop
+let c_if_p = -2*(qc_p_stop - qc_p_start)/(stop - start)/(10m*2*pi*4e6)
+let c_if_n = -2*(qc_n_stop - qc_n_start)/(stop - start)/(10m*2*pi*4e6)
 
 echo "gm_p_s = $gm_p"
 echo "gm_n_s = $gm_n"
 echo "conv_gm_p_s = $conv_gm_p"
 echo "conv_gm_n_s = $conv_gm_n"
 echo "mute_ratio = $mute_ratio"
-echo "g_hd_p_s = $&g_hd_p"
-echo "g_hd_n_s = $&g_hd_n"
+echo "g_hd_p_s = $g_hd_p"
+echo "g_hd_n_s = $g_hd_n"
+echo "c_if_p_f = $&c_if_p"
+echo "c_if_n_f = $&c_if_n"
 .endc
 .end
