@@ -63,6 +63,7 @@ make test         # the project's tests, the core's layout, then signoff run on 
 | cells/ | one SPICE subcircuit per block (ta, bias, mixer, phase_driver, core, dac, ota, comparator) and the top level seltap |
 | layout/ | core.tcl, the Magic script that draws the sampling core, and core_png.py, which draws its picture |
 | rtl/ | seltap_ctrl.sv, the calibration state machine |
+| flow/ | the OpenROAD flow of seltap_ctrl on sky130hd (config.mk, constraint.sdc, run.sh) and figures.py, which reads its final report |
 | benches/ | ngspice testbenches, one per bench of the configurations, and the crossed corners |
 | measure/ | the Python measurements that the benches' post scripts run |
 | tests/ | pytest tests of the measurements and the logic benches; tests/cases holds their inputs, tests/faults the planted faults |
