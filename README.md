@@ -54,7 +54,7 @@ make conversion   # installs what it needs, draws the core, then the whole chain
 make test         # the project's tests, the core's layout, then signoff run on signoff/core.toml and signoff/seltap.toml
 ```
 
-`make deps` installs without running anything. `make layout` builds the core's GDS into build/layout/ and `make picture` draws doc/core_layout.png from it. Runs too long for CI are make targets whose results are recorded in runs/: `make history` (G_H, history pole and dump offset transfer at the four corners), `make supply_code0` (the supply samples at trim code 000000), `make crossed` (the short benches at the crossed corners), `make floor`, `make steps` and `make cosim` (one calibration of the whole transistor circuit with the state machine in ngspice's d_cosim).
+`make deps` installs without running anything. `make layout` builds the core's GDS into build/layout/ and `make picture` draws doc/core_layout.png from it. Runs too long for CI are make targets whose results are recorded in runs/: `make history` (G_H, history pole and dump offset transfer at the four corners), `make supply_code0` (the supply samples at trim code 000000), `make crossed` (the short benches at the crossed corners), `make linearity` (P1dB and IIP3 estimates from the TA's transfer curve at the four corners, `runs/linearity.md`), `make floor`, `make steps` and `make cosim` (one calibration of the whole transistor circuit with the state machine in ngspice's d_cosim).
 
 ## Files
 
