@@ -43,6 +43,11 @@ def commit():
     return head + (" with uncommitted changes to the benches or cells" if changed else "")
 
 
+def spoken(time):
+    """A SPICE time such as 1u as 1 us."""
+    return re.sub(r"^([\d.]+)([munp])$", r"\1 \2s", time)
+
+
 def row(corner, figures, cpu):
     return (f"| {corner} | {figures['g1_ms']:.2f} | {figures['g3']:.4f} | {figures['p1db_pin_mv']:.0f} | "
             f"{figures['p1db_dbm']:.1f} | {figures['iip3_pin_mv']:.0f} | {figures['iip3_dbm']:.1f} | {cpu:.0f} s |")
@@ -84,8 +89,8 @@ def main():
         "",
         "Pin amplitudes are differential. They are referred to the available power of the 100 ohm "
         "differential source through the pin/source ratio at the smallest amplitude"
-        + (f" ({tt['pin_ratio']:.3f} at tt)" if tt else "") + ", for which 0 dBm is 894 mV of differential "
-        "source amplitude.",
+        + (f" ({tt['pin_ratio']:.3f} at tt)" if tt else "") + ". 0 dBm is a differential open-circuit "
+        "amplitude of 894 mV at the source.",
         "",
         "## Results",
         "",
@@ -104,7 +109,7 @@ def main():
             "",
             "The TA's bias nodes move under a large tone and take longer than 4 ns to settle, so the "
             "table gives the TA's transfer shortly after the tone starts. A tt run with "
-            f"{args.settled} of settling per amplitude (`--at settle={args.settled}`, "
+            f"{spoken(args.settled)} of settling per amplitude (`--at settle={args.settled}`, "
             f"{settled[1] / 60:.0f} CPU-minutes) gives g3 = {figures['g3']:.4f} A/V^3, "
             f"P1dB {figures['p1db_dbm']:.1f} dBm and IIP3 {figures['iip3_dbm']:.1f} dBm, "
             "which is closer to a steady two-tone test.",
