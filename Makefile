@@ -106,23 +106,18 @@ history: deps layout
 			> build/history_$$corner.log 2>&1 & done; wait
 	cat build/history_*.log
 
-# P1dB and IIP3 estimates from the TA pair's transfer curve at the four corners, a few CPU-seconds
-# each, and once at tt with the TA's bias settled under the tone; recorded in runs/linearity.md
+# P1dB and IIP3 estimates from the TA pair's transfer curve at the four corners, about 5 CPU-minutes
+# each with the TA's bias settled under every amplitude; recorded in runs/linearity.md
 LINEARITY_CORNERS = tt ss_cold ss_hot ff_hot
-LINEARITY_SETTLE = 1u
 linearity: deps layout
 	$(call outside_ci,ta_transfer,python3 -m measure.ta_transfer)
-	/usr/bin/time -f "%U %S" -o build/ta_transfer_settled.cpu signoff sim build/ta_transfer.toml ta_transfer \
-		--corner tt --at settle=$(LINEARITY_SETTLE) --out build/signoff/ta_transfer_settled \
-		> build/ta_transfer_settled.log 2>&1 & settled=$$!; status=0; \
-	for corner in $(LINEARITY_CORNERS); do \
+	status=0; for corner in $(LINEARITY_CORNERS); do \
 		/usr/bin/time -f "%U %S" -o build/ta_transfer_$$corner.cpu signoff sim build/ta_transfer.toml ta_transfer \
-			--corner $$corner --out build/signoff/ta_transfer_$$corner > build/ta_transfer_$$corner.log 2>&1 \
-			|| { cat build/ta_transfer_$$corner.log; status=1; }; done; \
-	wait $$settled || { cat build/ta_transfer_settled.log; status=1; }; \
+			--corner $$corner --out build/signoff/ta_transfer_$$corner > build/ta_transfer_$$corner.log 2>&1 & done; \
+	wait; for corner in $(LINEARITY_CORNERS); do \
+		grep -q "^ta_transfer $$corner:" build/ta_transfer_$$corner.log || { cat build/ta_transfer_$$corner.log; status=1; }; done; \
 	exit $$status
-	$(PYTHON) tools/linearity_report.py --corners $(LINEARITY_CORNERS) --settled $(LINEARITY_SETTLE) \
-		--out runs/linearity.md
+	$(PYTHON) tools/linearity_report.py --corners $(LINEARITY_CORNERS) --out runs/linearity.md
 
 # the supply bench's eight mismatch samples at trim code 000000 rather than 111111, outside CI
 supply_code0: deps layout

@@ -22,7 +22,7 @@ vx_p x_p 0 dc 0.3
 vx_n x_n 0 dc 0.3
 
 * settling time before the kept periods, read back in .control from this source
-.param settle=4n
+.param settle=1u
 vsettle settle_time 0 {settle}
 
 .control

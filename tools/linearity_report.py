@@ -57,7 +57,6 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--runs", type=Path, default=ROOT / "build")
-    parser.add_argument("--settled", default="", help="the tt run with a long settling time, as SETTLE")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args()
 
@@ -65,10 +64,6 @@ def main():
     for corner in args.corners:
         post = args.runs / "signoff" / f"ta_transfer_{corner}" / "spec" / "ta_transfer" / corner / "post.log"
         results[corner] = (figures_of(post), cpu_seconds(args.runs / f"ta_transfer_{corner}.cpu"))
-    if args.settled:
-        name = f"tt_settle_{args.settled}"
-        post = args.runs / "signoff" / "ta_transfer_settled" / "spec" / "ta_transfer" / name / "post.log"
-        settled = (figures_of(post), cpu_seconds(args.runs / "ta_transfer_settled.cpu"))
 
     tt = results["tt"][0] if "tt" in results else None
     lines = [
@@ -80,7 +75,8 @@ def main():
         "benches/ta_transfer.sp drives both TAs with the bias block and a 50 ohm source per side at 0.9 V, "
         "with each mixer node held at V_cm = 0.3 V by a 0 V-referenced source. A differential tone at "
         "900.5 MHz is swept over 20 amplitudes from 1 to 300 mV per side at the source. Every amplitude is "
-        "a transient from the operating point that keeps 6 periods after 4 ns of settling. "
+        "a transient from the operating point that keeps 6 periods after 1 us of settling, by which the "
+        "TA's bias nodes have settled under the tone (with 4 ns, g3 read about a sixth low at tt). "
         "measure/ta_transfer.py fits the fundamentals of the differential held-node current (I1) and of the "
         "differential pin voltage (A), then fits I1 = g1 A + 3/4 g3 A^3 + 5/8 g5 A^5 to the points whose gain "
         "is within 0.5 dB of the small-signal one. The quintic term is needed because the cubic fit's g3 "
@@ -103,18 +99,6 @@ def main():
     ]
     lines += [row(corner, *results[corner]) for corner in args.corners]
 
-    if args.settled:
-        figures = settled[0]
-        lines += [
-            "",
-            "The TA's bias nodes move under a large tone and take longer than 4 ns to settle, so the "
-            "table gives the TA's transfer shortly after the tone starts. A tt run with "
-            f"{spoken(args.settled)} of settling per amplitude (`--at settle={args.settled}`, "
-            f"{settled[1] / 60:.0f} CPU-minutes) gives g3 = {figures['g3']:.4f} A/V^3, "
-            f"P1dB {figures['p1db_dbm']:.1f} dBm and IIP3 {figures['iip3_dbm']:.1f} dBm, "
-            "which is closer to a steady two-tone test.",
-        ]
-
     lines += [
         "",
         "## Command",
@@ -123,7 +107,7 @@ def main():
         "",
         "It writes build/ta_transfer.toml (signoff/seltap.toml with the ta_transfer bench) and runs "
         "`signoff sim build/ta_transfer.toml ta_transfer --corner CORNER` at each corner"
-        + (f", and at tt with `--at settle={args.settled}`" if args.settled else "") + ", then "
+        + ", then "
         "`python3 tools/linearity_report.py`.",
         "",
     ]
