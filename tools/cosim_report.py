@@ -76,6 +76,13 @@ def remark(figures):
     return [text]
 
 
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        sys.exit("cosim_report: cannot read the commit")
+    return done.stdout.strip()
+
+
 def write(out, figures, trouble, failure, cpu):
     lines = [
         "# Calibration co-simulation at tt",
@@ -86,6 +93,9 @@ def write(out, figures, trouble, failure, cpu):
         "1 mV differential tone at f_LO + 0.5 MHz from a 100 ohm differential source starts at 6 us. "
         "Offsets are means of if_p - if_n over whole frames (the trial before the first strobe, and the "
         "16 frames before the tone), and the gain is fitted over 6.1 to 8.1 us.",
+        "",
+        f"Run at commit {commit()} on the schematic: the deck includes cells/*.spice itself, so the core "
+        "is its schematic, drawn units without wiring capacitance.",
         "",
         "| Figure | Value |",
         "|---|---|",

@@ -64,3 +64,18 @@ In the first extracted core the p and n source lines of the share switches ran s
 
 ## Supply samples starting 100 mV low
 With only the history and buffer nodes set to V_cm at the start, the rotating capacitors and mixer nodes began at the floating operating point, and their first share pulled the output common mode about 100 mV low, settling with a time constant near 150 ns. The supply deck now sets every storage node of the core and the mixer nodes to their settled values for the deck's code. A sample's own mismatch offset still settles with a time constant near 110 ns, so the record stays at 2 us.
+
+## Model's history pole 40% high
+The first cut of the model took C_H and C_R from the core alone, which puts the history pole at 2.76 MHz, where the whole chain has it at 1.95 MHz (`make history`). Its gain at f_LO + 1 MHz read 38.91 dB against 38.22 dB from the transistors at tt (model bench, first cut). The TA's coupling capacitor, whose TA side the R_f loop holds at the IF, takes its charge through the mixer node from H and D, as the history record had found. The TA block run now moves H and D together at 4 MHz and reads 1.04 pF on H at tt, the model adds it to C_H, and the error fell to 0.20 dB.
+
+## Logic bench: ties decided by the plant's settling
+With the model as the logic bench's plant, 2 of 139 cases failed: offsets of +-15.591 mV lie 9 uV from the midpoint between two codes, and the search ended one code from the ideal best code with a perfect comparator. The plant settles each 16-cycle step to about 10 uV, not exactly, so such a decision can go either way. The bench now accepts either code where the offset lies within 20 uV of a midpoint and prints how many cases did (2).
+
+## Block runs of the model: integrals and tolerances
+In the TA block run, `meas integ` misread the beat's fit by up to 12% against a trapezoid sum of the same points, so the integrals come from integ() read at both ends of the window. The H-D current is about 1% of the switching spikes that carry it, and its mean over ten LO cycles scattered by 5% at reltol = 1e-3; the TA run uses 1e-4 (0.2%). The DAC run took 28 CPU-seconds with a 10 ps step limit, and KLU with a 1 ns limit gives the same step within 0.05% in 2 s.
+
+## Flow: threads and per-corner slack
+With NUM_CORES at 8 the flow took 334 CPU-seconds against 164 with 2 for the same wall time, because global placement spins on so few cells, so NUM_CORES is at most 2. This OpenROAD rejects `report_worst_slack -corner` (STA-0562), so the flow's final-report hook uses `worst_slack -corner` to add each corner's slack. The run script empties build/flow first, so that no report of an earlier run can be read.
+
+## Linearity: IIP3 read before the TA's bias settled
+The first TA transfer runs kept 6 periods after 4 ns of settling per amplitude. The TA's bias nodes move under a large tone for much longer, and g3 read -0.0417 A/V^3 at tt against -0.0504 after 1 us (3 us gives the same), so IIP3 was 0.9 dB optimistic. Every corner now settles for 1 us. P1dB taken by straight-line interpolation was 2% off on a synthetic curve that turns from expansion to compression; it now uses a parabola in A^2 through the crossing.
