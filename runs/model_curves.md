@@ -9,7 +9,7 @@
 | tt (dB) | 39.94 | 39.86 | 39.79 | 38.69 | 37.01 | 35.10 | 31.20 | 24.36 | 12.09 |
 | ss_hot (dB) | 38.31 | 38.22 | 38.15 | 37.03 | 35.34 | 33.41 | 29.49 | 22.61 | 10.24 |
 
-The gain is 3 dB below its low-IF value near 1.9 MHz at both corners, where the history and buffer poles stack.
+The gain is 3 dB below its low-IF value near 1.5 MHz at both corners, where the history and buffer poles, each near 2 MHz, add up.
 
 ## Check against the transistors above the poles
 
