@@ -15,6 +15,8 @@ deps:
 	$(PYTHON) -m pip install --quiet numpy scipy pytest
 	@command -v signoff >/dev/null 2>&1 || { echo "signoff is not installed on this machine"; exit 1; }
 	@command -v magic >/dev/null 2>&1 || { echo "magic is not installed on this machine"; exit 1; }
+	@command -v openroad >/dev/null 2>&1 && command -v yosys >/dev/null 2>&1 || { echo "OpenROAD and Yosys are not installed on this machine"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME does not hold the OpenROAD flow scripts"; exit 1; }
 
 # the test command: the project's own tests, then the whole sign-off
 test: pytest signoff
@@ -166,5 +168,6 @@ model_curves: deps layout
 	cat build/curves_*.log
 
 # the datasheet's curves, drawn from the recorded runs (runs/model_*.csv and runs/model_params_tt.txt)
-plots:
+plots: deps
+	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plots.py

@@ -63,21 +63,28 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - The comparator's latch pairs add 1.4 to 2.5 mV of offset, and a plain search leaves a full LSB.
      - Blocks offset.
      - Input pair of 110 um2 per device at l = 0.25; a half-LSB unit during the search.
-     - Row ``comparator_offset`` (bench ``comparator``, 20 samples, sigma 0.895 mV). The model
-       sweep of 128 offsets is not built; the logic bench's plant sweeps 128 offsets and finds
-       a largest residual of 0.322 mV with a perfect comparator.
+     - Row ``comparator_offset`` (bench ``comparator``, 20 samples, sigma 0.895 mV). The logic
+       bench's plant is the model, and its sweep of 128 offsets over +-20 mV with a perfect
+       comparator ends within half an LSB of zero, or on either code of a tie within 20 uV, which
+       two cases are (largest residual 0.334 mV for an LSB of 0.65 mV).
    * - R7
      - A polarity slip at the comparator or the DAC passes CI.
      - Blocks offset on silicon.
      - The signs are measured on transistors and held by rows.
      - Rows ``comparator_plus``, ``comparator_minus`` (bench ``comparator``) and ``dac_sign``
        (bench ``dac``: +0.79 mV of differential precharge for one code up at tt, CI run of commit
-       86456d9). The planted faults that move the model come with it.
+       86456d9). The model takes the comparator's sign and the DAC's signed step from its block
+       runs (model/blocks), so a slip there drives the model's search away and fails ``offset``.
    * - R8
      - calibration_time printed as a cycle count can't fail.
      - Row not measured as defined.
      - Time from en until the output stays within half an LSB, from the model.
-     - Not built: the model and its two planted faults are on the pending list.
+     - Bench ``calibration`` (row ``calibration_time``): the model, calibrated by the RTL, with
+       +10 and -10 mV added to its offset at each corner, gives 4.91 us at every corner; a run
+       whose final code lies more than one code from the best code of the exhaustive sweep prints
+       no time. The planted fault ``step_last_two`` (STEP_LAST cut to 2) ends three codes from
+       the best code at tt and so fails the row. The slower DAC step of R14 is not planted,
+       because R14 showed it fails nothing.
    * - R9
      - After en, the TA's gates settle through slow RC's, over 1 us at ss_cold.
      - Blocks startup.
@@ -133,8 +140,12 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
    * - R12
      - A model fed by the TA's g_m alone reads about 1.4 dB above the transistors.
      - Blocks model agreement.
-     - The model carries the switch loss and G_H from block runs.
-     - Not built: the model is on the pending list.
+     - The model carries the switch loss (conv_gm against g_m, 0.90 at tt), the mixer node's
+       G_HD, the capacitances of the extracted core and the TA's coupling capacitor seen on H at
+       the IF (1.04 pF at tt), each from a block run at the corner (model/blocks).
+     - The model's gain at f_LO + 0.5 MHz against the conversion bench in CI: see
+       ``runs/model_agreement.md``. Row ``model_agreement`` (bench ``model``) compares both at
+       f_LO + 1 MHz on the same tone and fit: 0.13 to 0.32 dB over the corners.
    * - R13
      - Shorter records alone cannot bring CI under 200 CPU-minutes.
      - CI overruns on two cores.
@@ -146,10 +157,12 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - The planned model and logic faults would fail nothing.
      - The specification's model and logic faults would be missing.
      - Faults that the model sees (DAC step resistor, STEP_LAST).
-     - Not built: both come with the model and stay on the pending list. The circuit fault built now
-       cuts the OTA's Miller capacitor to a quarter (``tests/faults/ota_miller_quarter.patch``,
-       failing ``ota_stability``), and the layout fault slips one unit in the common-centroid map
-       (``tests/faults/core_map_slip.patch``, failing LVS in ``signoff/core.toml``).
+     - ``tests/faults/dac_step_tenth.patch`` (the DAC step resistor at a tenth of its length)
+       fails ``offset``, and ``tests/faults/step_last_two.patch`` (STEP_LAST cut to 2) fails
+       ``calibration_time``. The other circuit fault cuts the OTA's Miller capacitor to a quarter
+       (``tests/faults/ota_miller_quarter.patch``, failing ``ota_stability``), and the layout
+       fault slips one unit in the common-centroid map (``tests/faults/core_map_slip.patch``,
+       failing LVS in ``signoff/core.toml``).
    * - R15
      - The dump OTA's loop was not shown, the phase driver's wire estimate would count the
        phase line twice once the core is extracted, the supply bench ran at one code, and the
