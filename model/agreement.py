@@ -1,7 +1,5 @@
 """Conversion gain of the model against the transistor chain on the same tone and the same fit."""
 
-import argparse
-import math
 import os
 import subprocess
 import sys
@@ -12,9 +10,8 @@ import numpy as np
 from measure import MeasureError, tones, wrdata
 from measure.conversion import wanted_aliases
 from model import simulate
-from model.calibration import block_parameters, read_params
+from model.simulate import F_LO, report
 
-F_LO = 900e6
 F_FRAME = F_LO / 32
 HARMONICS = 8
 
@@ -86,24 +83,9 @@ def model_gain(binary, params_file, work, f_if, amplitude, start, stop, name):
     return output_amplitude(time[window], output[window], f_if) / amplitude
 
 
-def report(name, value):
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is {value}")
-    print(f"{name} = {value:.6g}")
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--params", help="a parameter file in place of the block runs (no transistor run)")
-    args = parser.parse_args(argv)
-    if not args.dir:
-        raise MeasureError("no folder: set SIGNOFF_DIR or give --dir")
-    work = Path(args.dir)
-    work.mkdir(parents=True, exist_ok=True)
-
-    params = read_params(args.params) if args.params else block_parameters(work)
-    params["f_lo_hz"] = F_LO
+    args = simulate.bench_parser(__doc__).parse_args(argv)
+    work, params = simulate.prepare(args)
     params_file = work / "params.txt"
     simulate.write_params(params_file, params)
     binary = simulate.compile_bench("tb_conversion", work)

@@ -1,8 +1,6 @@
 """Offset before and after trim and calibration time of the model, calibrated by the RTL."""
 
-import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -10,8 +8,8 @@ import numpy as np
 
 from measure import MeasureError
 from model import simulate
+from model.simulate import F_LO, read_params, report
 
-F_LO = 900e6
 ADDED_OFFSET = 10e-3
 CODES = 64
 
@@ -34,11 +32,7 @@ def read_calibration(path):
     rows = []
     strobes = []
     final = None
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    for number, line in enumerate(text.splitlines(), 1):
+    for number, line in enumerate(simulate.read_text(path).splitlines(), 1):
         fields = line.split()
         try:
             if fields[0] == "en" and len(fields) == 2:
@@ -66,11 +60,7 @@ def read_calibration(path):
 
 def read_sweep(path):
     values = {}
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    for number, line in enumerate(text.splitlines(), 1):
+    for number, line in enumerate(simulate.read_text(path).splitlines(), 1):
         fields = line.split()
         try:
             if fields[0] != "sweep" or len(fields) != 3:
@@ -115,41 +105,6 @@ def settle_time(record, tolerance):
     return settled - record.t_en
 
 
-def block_parameters(work):
-    """Parameters from the block runs of this corner and sample."""
-    from model import blocks
-
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run as a signoff command bench)")
-    try:
-        return blocks.run_blocks(work, header, netlist, simulate.ROOT)
-    except blocks.BlockError as error:
-        raise MeasureError(f"block runs: {error}") from error
-
-
-def read_params(path):
-    """A parameter file as simulate.write_params writes it."""
-    params = {}
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        try:
-            name, value = fields
-            params[name] = float(value)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: cannot read '{line}'") from None
-        if not math.isfinite(params[name]):
-            raise MeasureError(f"{path}:{number}: {name} is not finite")
-    return params
-
-
 def run_search_files(params, work):
     """Compile and run both benches once on the parameters given, as a test would."""
     params = dict(params, f_lo_hz=F_LO)
@@ -173,24 +128,9 @@ def run_search(params, work, name, extra_offset):
     return read_calibration(trace), read_sweep(sweep)
 
 
-def report(name, value):
-    if not math.isfinite(value):
-        raise MeasureError(f"{name} is {value}")
-    print(f"{name} = {value:.6g}")
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--params", help="a parameter file in place of the block runs")
-    args = parser.parse_args(argv)
-    if not args.dir:
-        raise MeasureError("no folder: set SIGNOFF_DIR or give --dir")
-    work = Path(args.dir)
-    work.mkdir(parents=True, exist_ok=True)
-
-    params = read_params(args.params) if args.params else block_parameters(work)
-    params["f_lo_hz"] = F_LO
+    args = simulate.bench_parser(__doc__).parse_args(argv)
+    work, params = simulate.prepare(args)
 
     simulate.compile_bench("tb_calibration", work, with_rtl=True)
     simulate.compile_bench("tb_sweep", work)

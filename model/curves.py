@@ -1,6 +1,5 @@
 """Gain against IF and rejection against blocker offset from the model, and one transistor check."""
 
-import argparse
 import math
 import os
 import sys
@@ -11,9 +10,8 @@ from scipy.signal.windows import flattop
 
 from measure import MeasureError
 from model import agreement, simulate
-from model.calibration import block_parameters, read_params
+from model.simulate import F_LO
 
-F_LO = 900e6
 AMPLITUDE = 0.4e-3
 START = 1e-6
 IF_POINTS = [0.1e6, 0.2e6, 0.3e6, 0.5e6, 0.7e6, 1e6, 1.5e6, 2e6, 3e6, 4e6, 5e6, 7e6, 10e6]
@@ -45,18 +43,10 @@ def mhz_name(freq):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--params", help="a parameter file in place of the block runs")
+    parser = simulate.bench_parser(__doc__)
     parser.add_argument("--check", action="store_true", help="also one transistor run at f_LO + 8 MHz")
     args = parser.parse_args(argv)
-    if not args.dir:
-        raise MeasureError("no folder: set SIGNOFF_DIR or give --dir")
-    work = Path(args.dir)
-    work.mkdir(parents=True, exist_ok=True)
-
-    params = read_params(args.params) if args.params else block_parameters(work)
-    params["f_lo_hz"] = F_LO
+    work, params = simulate.prepare(args)
     params_file = work / "params.txt"
     simulate.write_params(params_file, params)
     binary = simulate.compile_bench("tb_conversion", work)

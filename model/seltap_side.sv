@@ -129,7 +129,9 @@ module seltap_side #(
             if (!en) begin
                 power_down();
             end else begin
-                // TA charge, then the mixer node's exchange with the dump node
+                // TA charge, then the mixer node's exchange with the dump node. With D lagging
+                // H by the dump OTA's bandwidth this exchange acts as G_HD / (2 pi f_u) on H,
+                // and the dump OTA's offset moves H by G_HD / (f_s C_R).
                 charge = gm * (mute ? mute_ratio : 1.0) * integral;
                 charge += g_hd / f_lo * (v_dump - v_h);
                 v_h += charge / (c_h + c_r);

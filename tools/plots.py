@@ -34,31 +34,17 @@ def small_figure():
     return figure, axes
 
 
-def gain_against_if(runs, out):
+def corner_curves(runs, table, columns, limit, labels, out):
+    """One table per corner in runs/, drawn against a log axis with the specification's limit."""
     figure, axes = small_figure()
     for corner, label in CORNERS.items():
-        rows = read_csv(runs / f"model_gain_if_{corner}.csv")
-        axes.semilogx([float(row["if_mhz"]) for row in rows], [float(row["gain_db"]) for row in rows],
+        rows = read_csv(runs / f"{table}_{corner}.csv")
+        axes.semilogx([float(row[columns[0]]) for row in rows], [float(row[columns[1]]) for row in rows],
                       marker="o", markersize=3, label=label)
-    axes.axhline(32, color="grey", linestyle="--", linewidth=1)
-    axes.set_xlabel("IF (MHz)")
-    axes.set_ylabel("Conversion gain (dB)")
-    axes.set_title("Gain against IF, model", fontsize=10)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
-
-
-def rejection_against_offset(runs, out):
-    figure, axes = small_figure()
-    for corner, label in CORNERS.items():
-        rows = read_csv(runs / f"model_rejection_{corner}.csv")
-        axes.semilogx([float(row["offset_mhz"]) for row in rows], [float(row["rejection_db"]) for row in rows],
-                      marker="o", markersize=3, label=label)
-    axes.axhline(30, color="grey", linestyle="--", linewidth=1)
-    axes.set_xlabel("Blocker offset from f_LO (MHz)")
-    axes.set_ylabel("Rejection (dB)")
-    axes.set_title("Blocker rejection, model", fontsize=10)
+    axes.axhline(limit, color="grey", linestyle="--", linewidth=1)
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(labels[2], fontsize=10)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
@@ -89,8 +75,11 @@ def main():
     parser.add_argument("--runs", default=ROOT / "runs", type=Path)
     parser.add_argument("--out", default=ROOT / "doc", type=Path)
     args = parser.parse_args()
-    gain_against_if(args.runs, args.out / "gain_if.png")
-    rejection_against_offset(args.runs, args.out / "rejection.png")
+    corner_curves(args.runs, "model_gain_if", ("if_mhz", "gain_db"), 32,
+                  ("IF (MHz)", "Conversion gain (dB)", "Gain against IF, model"), args.out / "gain_if.png")
+    corner_curves(args.runs, "model_rejection", ("offset_mhz", "rejection_db"), 30,
+                  ("Blocker offset from f_LO (MHz)", "Rejection (dB)", "Blocker rejection, model"),
+                  args.out / "rejection.png")
     calibration_trace(args.runs, args.out / "calibration.png")
 
 
