@@ -136,16 +136,19 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
        2.35 times as much at tt and 3.8 times at ff_hot. Row ``ota_offset`` (bench ``ota``) holds
        the sigma to 1.40 mV, derived in ``signoff/seltap.toml`` from the DAC's range at ff_hot and
        that factor. The supply samples' output offsets at codes 111111 and 000000 are in
-       ``runs/supply_offsets.md``.
+       ``runs/supply_offsets.md``. The model takes G_HD and each OTA's offset from block runs at
+       the sample's seed (bench ``calibration``, CI run of commit 2490e9d): offsets before trim of
+       -7.48 to +9.14 mV over 20 samples, and 1.90 mV at most after it (row ``offset``).
    * - R12
      - A model fed by the TA's g_m alone reads about 1.4 dB above the transistors.
      - Blocks model agreement.
      - The model carries the switch loss (conv_gm against g_m, 0.90 at tt), the mixer node's
        G_HD, the capacitances of the extracted core and the TA's coupling capacitor seen on H at
        the IF (1.04 pF at tt), each from a block run at the corner (model/blocks).
-     - The model's gain at f_LO + 0.5 MHz against the conversion bench in CI: see
-       ``runs/model_agreement.md``. Row ``model_agreement`` (bench ``model``) compares both at
-       f_LO + 1 MHz on the same tone and fit: 0.13 to 0.32 dB over the corners.
+     - The model's gain at f_LO + 0.5 MHz is 0.22 to 0.41 dB above the conversion bench's at the
+       four corners (CI run of commit 2490e9d, ``runs/model_agreement.md``). Row
+       ``model_agreement`` (bench ``model``) compares both at f_LO + 1 MHz on the same tone and
+       fit: 0.13 to 0.32 dB over the corners.
    * - R13
      - Shorter records alone cannot bring CI under 200 CPU-minutes.
      - CI overruns on two cores.
@@ -193,3 +196,6 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
        fraction), both drawn in ``layout/core.tcl``.
      - ``make history`` (``runs/history.md``): G_H and the history pole of the whole chain at every
        corner. Row ``history_pole`` of ``signoff/core.toml`` holds the extracted core's own pole.
+       The model carries the dump OTA's lag and the TA's coupling capacitor seen on H (1.04 pF at
+       tt, from the TA block run), and its gain at f_LO + 1 MHz is within 0.32 dB of the
+       transistors at every corner (row ``model_agreement``, ``runs/model_agreement.md``).

@@ -15,14 +15,18 @@ The mixer node of each side is switched between its history node and a dump node
 
 ## Results
 
-Every figure below comes from the CI run of commit 86456d9 (`.ci/run` in a fresh clone), which ended `SIGNOFF PASS` for the drawn core and `SIGNOFF OPEN` for the chain, with every transistor row met and what stays open on `signoff/pending`. The whole-chain benches (conversion, supply, start-up) simulate the core extracted from its layout with its wiring capacitance and every other block on the schematic; the block benches run on the schematic. `signoff sim signoff/seltap.toml BENCH --corner CORNER` runs one. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one.
+Every figure below comes from the CI run of commit 2490e9d (`.ci/run` in a fresh clone), which ended `SIGNOFF PASS` for the drawn core and `SIGNOFF OPEN` for the chain, with every row met but the saturation margin, which stays on `signoff/pending` after three recorded attempts. The whole-chain benches (conversion, supply, start-up) simulate the core extracted from its layout with its wiring capacitance and every other block on the schematic; the block benches run on the schematic. The model takes every parameter from block runs at the same corner and mismatch seed, with the core extracted (model/blocks), and the state machine's RTL calibrates it in Icarus. `signoff sim signoff/seltap.toml BENCH --corner CORNER` runs one bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. The datasheet is `doc/datasheet.md`.
 
-| Figure | tt | Worst corner | Specification | Bench | Netlist |
+| Figure | tt | Worst corner | Specification | Bench | From |
 |---|---|---|---|---|---|
 | Conversion gain at f_LO + 0.5 MHz | 39.4 dB | 37.8 dB (ss_hot) | at least 32 dB | conversion | extracted core |
 | Rejection of f_LO + 20 MHz | 38.4 dB | 38.3 dB (ss_cold) | at least 30 dB | conversion | extracted core |
 | Power | 7.76 mW | | at most 12 mW, at tt | conversion | extracted core |
 | Supply rejection, 10 mV at 1 MHz, worst of 8 mismatch samples | 39.9 dB | | at least 34 dB | supply | extracted core |
+| Output offset after calibration, worst of 20 mismatch samples | 1.90 mV | | at most 4 mV | calibration | model |
+| Output offset before trim, 20 mismatch samples | -7.48 to +9.14 mV | | reported | calibration | model |
+| Calibration time from en, with +10 and -10 mV of offset added | 4.91 us | 4.91 us (every corner) | at most 6 us | calibration | model |
+| Gain, model against transistors, at f_LO + 1 MHz | 0.20 dB | 0.32 dB (ff_hot) | at most 1 dB | model | model and extracted core |
 | Start-up, en to every self-biased node within 5 mV | 0.67 us | 0.84 us (ss_cold) | at most 1 us | startup | extracted core |
 | OTA phase margin | 82 deg | 75 deg (ff_hot) | at least 60 deg | stability | schematic |
 | Dump OTA phase margin | 88 deg | 78 deg (ff_hot) | at least 60 deg (design review) | stability | schematic |
@@ -30,22 +34,25 @@ Every figure below comes from the CI run of commit 86456d9 (`.ci/run` in a fresh
 | Noise figure, estimate from .noise | 4.8 dB | 5.3 dB (ff_hot) | at most 10 dB (stretch) | noise | schematic |
 | OTA offset sigma, 20 samples | 1.33 mV | | at most 1.40 mV (design review) | ota | schematic |
 | Comparator offset sigma, 20 samples | 0.895 mV | | at most 1.0 mV (design review) | comparator | schematic |
+| DAC precharge for one code up | 0.79 mV | 0.67 mV (ff_hot) | at least 0.2 mV (design review) | dac | schematic |
 | Mute attenuation of an in-band tone | 79 dB | 70 dB (ss_hot) | at least 60 dB (design review) | transconductor | schematic |
 | TA output ripple for 10 mV at 1 MHz on vdd | 4.4 mV | 7.1 mV (ss_hot) | at most 20 mV (design review) | transconductor | schematic |
 | Smallest V_DS - V_DSAT of the devices that must stay saturated | -107 mV | -541 mV (ff_hot, 1.98 V) | at least 50 mV (design review), unmet | op | schematic |
 | History pole of the core alone | 2.75 MHz | 2.74 to 2.77 MHz | 2.51 to 2.90 MHz | core (core.toml) | extracted core |
-| State machine bench failures | 0 | | 0 | logic (RTL) | |
-| Unknown outputs after reset | 0 | | 0 | logic (RTL) | |
+| State machine bench failures, with the model as plant | 0 | | 0 | logic | RTL and model |
+| Unknown outputs after reset | 0 | | 0 | logic | RTL |
+| Routing and rule violations of seltap_ctrl | 0 | | 0 | flow | OpenROAD, sky130_fd_sc_hd |
+| Worst setup and hold slack, slow and fast corners, 5% derate | 25.61 ns, 0.128 ns | | at least 0 | flow | OpenROAD, sky130_fd_sc_hd |
 
-The saturation margin is missed by the bias replica's PMOS cascode, which cannot be kept saturated at every corner with its gate on vss; `runs/saturation_margin.md` gives the analysis and three recorded attempts, and the row stays on the pending list. The core's layout is clean in the kit's KLayout deck and in Magic's rules and matches its schematic (`signoff/core.toml`), and both planted faults are caught: the OTA's Miller capacitor at a quarter fails `ota_stability`, and one slip in the common-centroid map fails LVS.
+The saturation margin is missed by the bias replica's PMOS cascode, which cannot be kept saturated at every corner with its gate on vss; `runs/saturation_margin.md` gives the analysis and three recorded attempts, and the row stays on the pending list with its best figure. The core's layout is clean in the kit's KLayout deck and in Magic's rules and matches its schematic (`signoff/core.toml`). All four planted faults are caught: the OTA's Miller capacitor at a quarter fails `ota_stability`, one slip in the common-centroid map fails LVS, the DAC step resistor at a tenth of its length fails `offset` in the model, and the per-step settle count cut to 2 leaves the model's search three codes from the best code, so `calibration_time` gets no figure.
 
-Runs outside CI, each recorded with its commit: the history node of the extracted chain (`make history`, `runs/history.md`) has its pole at 1.95 MHz at tt and 1.86 to 1.98 MHz over the corners; the supply samples at code 000000 (`make supply_code0`, `runs/supply_offsets.md`) give 37.0 dB at worst, and their offsets before trim lie between -7.5 and +4.7 mV; the short benches at eight crossed corners are in `runs/crossed_corners.md`. The whole transistor chain calibrated at tt with the state machine in d_cosim on older cells (`make cosim`, cells of commit 7fa80c0): it found code 31, left -0.44 mV of output offset and raised cal_done 4.82 us after en (`runs/cosim_tt.md`). Not built yet, and so on the pending list: the real-number model with its calibration rows, the logic flow, the datasheet, and the two planted faults that come with them. The CI run took 100.6 CPU-minutes (`runs/cpu.md`).
+Runs outside CI, each recorded with its commit: the history node of the extracted chain (`make history`, `runs/history.md`) has its pole at 1.95 MHz at tt and 1.86 to 1.98 MHz over the corners; the supply samples at code 000000 (`make supply_code0`, `runs/supply_offsets.md`) give 37.0 dB at worst; the short benches at eight crossed corners are in `runs/crossed_corners.md`. The model's gain against IF and rejection against blocker offset at tt and ss_hot, with a transistor check at f_LO + 8 MHz, are in `runs/model_curves.md` (`make model_curves`), and the P1dB and IIP3 estimates from the TA's transfer curve in `runs/linearity.md` (`make linearity`: -10.7 and -0.7 dBm at tt, -15.2 and -5.4 dBm at ss_cold). The whole transistor chain calibrated at tt with the state machine in d_cosim (`make cosim`, schematic core, `runs/cosim_tt.md`): it found code 31, left -0.44 mV of output offset and settled 4.89 us after en. The CI run took 178.3 CPU-minutes in 31 minutes on eight cores (`runs/cpu.md`).
 
 ![Layout of the sampling core](doc/core_layout.png)
 
 ## Using it
 
-The sign-off tool `signoff` is needed; it is installed on the project's machines, and only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. ngspice, Icarus Verilog, Python 3 with numpy, scipy and pytest are installed by the Makefile where missing; Magic, netgen and KLayout come with the machine's kit.
+The sign-off tool `signoff` is needed; it is installed on the project's machines, and only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. ngspice, Icarus Verilog, Python 3 with numpy, scipy and pytest are installed by the Makefile where missing; Magic, netgen, KLayout, Yosys, OpenROAD and the OpenROAD flow scripts (at $FLOW_HOME) come with the machine, and the Makefile stops where one is missing.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -54,7 +61,7 @@ make conversion   # installs what it needs, draws the core, then the whole chain
 make test         # the project's tests, the core's layout, then signoff run on signoff/core.toml and signoff/seltap.toml
 ```
 
-`make deps` installs without running anything. `make layout` builds the core's GDS into build/layout/ and `make picture` draws doc/core_layout.png from it. Runs too long for CI are make targets whose results are recorded in runs/: `make history` (G_H, history pole and dump offset transfer at the four corners), `make supply_code0` (the supply samples at trim code 000000), `make crossed` (the short benches at the crossed corners), `make linearity` (P1dB and IIP3 estimates from the TA's transfer curve at the four corners, `runs/linearity.md`), `make floor`, `make steps` and `make cosim` (one calibration of the whole transistor circuit with the state machine in ngspice's d_cosim).
+`make deps` installs without running anything. `make layout` builds the core's GDS into build/layout/, `make picture` draws doc/core_layout.png from it, and `make plots` draws the datasheet's curves (doc/gain_if.png, doc/rejection.png, doc/calibration.png) from the recorded model runs, installing matplotlib for it. Runs too long for CI are make targets whose results are recorded in runs/: `make history` (G_H, history pole and dump offset transfer at the four corners), `make supply_code0` (the supply samples at trim code 000000), `make crossed` (the short benches at the crossed corners), `make model_curves` (the model's gain against IF and rejection against blocker offset at tt and ss_hot, with a transistor check), `make linearity` (P1dB and IIP3 estimates from the TA's transfer curve at the four corners), `make floor`, `make steps` and `make cosim` (one calibration of the whole transistor circuit with the state machine in ngspice's d_cosim).
 
 ## Files
 
@@ -63,12 +70,13 @@ make test         # the project's tests, the core's layout, then signoff run on 
 | cells/ | one SPICE subcircuit per block (ta, bias, mixer, phase_driver, core, dac, ota, comparator) and the top level seltap |
 | layout/ | core.tcl, the Magic script that draws the sampling core, and core_png.py, which draws its picture |
 | rtl/ | seltap_ctrl.sv, the calibration state machine |
+| model/ | the real-number SystemVerilog model (seltap_model, one seltap_side per side), its Icarus benches, the block runs that give its parameters (blocks/, blocks.py), the whole-chain deck it is compared with (chain.sp), and the command benches calibration, agreement and curves |
 | flow/ | the OpenROAD flow of seltap_ctrl on sky130hd (config.mk, constraint.sdc, run.sh) and figures.py, which reads its final report |
 | benches/ | ngspice testbenches, one per bench of the configurations, and the crossed corners |
 | measure/ | the Python measurements that the benches' post scripts run |
 | tests/ | pytest tests of the measurements and the logic benches; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff/ | the configurations (seltap.toml for the chain, core.toml for the drawn core), the locked limits and the pending list |
-| doc/ | the design review table, the design failures and the layout picture |
+| doc/ | the datasheet, the design review table, the design failures, the layout picture and the curves |
 | runs/ | recorded runs that are too long for CI |
 | cosim/ | the d_cosim deck of `make cosim` |
-| tools/ | the logic benches' runner, the co-simulation's report and the crossed corners' table |
+| tools/ | the logic benches' runner, the co-simulation's and linearity reports, the crossed corners' table and the datasheet's plots |

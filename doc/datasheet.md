@@ -1,0 +1,108 @@
+# Seltap datasheet
+
+Seltap is a self-calibrating charge-domain receive mixer for the sub-GHz radio of a connectivity SoC, built in SKY130 with nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. It converts a differential RF input near 900 MHz to a low IF with at least 32 dB of conversion gain at every corner. Each side is a multi-tap direct sampling mixer ("Charge-Domain Signal Processing of Direct RF Sampling Mixer with Discrete-Time Filters in Bluetooth and GSM Receivers", Section 2): a cascoded-inverter transconductor (TA) whose current the LO steers onto a history capacitor, rotating capacitors that sample it every eight LO cycles and share into a buffer capacitor four at a time, and a unity-gain OTA that drives the IF output. At enable a state machine mutes the RF input and trims the output offset with a 6-bit charge-injection DAC and a StrongARM comparator ("The First Fully Integrated Quad-Band GSM/GPRS Receiver in a 90-nm Digital CMOS Process", Section III), then holds the code.
+
+## Block diagram
+
+```
+        mute (series + shunt)                                          ph_sa, ph_sb, ph_share, ph_reset, ph_pre
+ rf_p -- C_in --+-- C_N -- TA+ -- C_c -- X+ --[LO ]-- H+ : C_H, bank A, bank B --share-- B+ : C_B -- OTA -- if_p
+                +-- C_G --/                 --[LOB]-- D+ <-- dump OTA (unity gain from H+)      ^ precharge
+ rf_n ... side n the same                                                               DAC (code, complement, half)
+ ibias -- bias: TA replica and cascode gate, OTA reference, V_cm, DAC step
+ if_p, if_n -- StrongARM -- seltap_ctrl (clk_ctl) -- mute, restart, code[5:0], half, strobe, cal_done, trim[5:0]
+```
+
+The mixer node X of each side is switched by LO onto the history node H and by LOB onto a dump node D, which a second unity-gain OTA holds at the voltage of H. X then swings between equal voltages, so neither its capacitance nor the TA's output conductance loads H, and the gain follows g_m / (pi f_s C_R) with f_s = f_LO/8 = 112.5 MHz and C_R = 0.5 pF. The history pole (C_H = 3.15 pF with C_R, the TA's coupling capacitor seen through X, and the dump OTA's lag) and the buffer pole (C_B = 2.5 pF with four C_R at f_s/4) both sit near 2 MHz.
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | analog supply and ground |
+| rf_p, rf_n | input | 0.9 V bias from the source, AC-coupled on chip | differential RF from a 100 ohm differential source |
+| lo_p, lo_n | input | rail to rail, 40 ps edges | 900 MHz LO and its complement, 50 ps apart at half vdd |
+| ph_sa[3:0], ph_sb[3:0] | input | rail to rail | sampling slots of banks A and B, one T_s = 8.89 ns each |
+| ph_share[1:0], ph_reset[1:0], ph_pre[1:0] | input | rail to rail | share, reset and precharge of each bank in slots 1 to 3 of its idle frame |
+| clk_ctl | input | rail to rail | LO/32 (28.125 MHz), clocks seltap_ctrl |
+| ibias | input | 20 uA sunk into the pin | reference current |
+| en | input | CMOS | low powers the IP down; a rising edge starts a calibration |
+| if_p, if_n | output | V_cm = 0.3 V, each into 2 pF | IF output |
+| cal_done | output | CMOS | high once the trim code is held |
+| trim[5:0] | output | CMOS | trim code found by the calibration |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max |
+|---|---|---|---|
+| Supply vdd | 1.62 V | 1.8 V | 1.98 V |
+| Temperature | -40 C | 27 C | 85 C |
+| LO frequency | | 900 MHz | |
+| Bias current into ibias | | 20 uA | |
+| Load on each IF output | | 2 pF | |
+| Source | | 100 ohm differential | |
+
+The four locked corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one.
+
+## Calibration
+
+When en rises, seltap_ctrl synchronises it, pulses restart across the TA's feedback resistors, mutes the RF input and sets the code to 100000 with the half unit on. The DAC precharges the idle rotating capacitors of side p with the code and those of side n with its complement and the half unit, so one code up raises if_p - if_n by one LSB (about 0.8 mV) and the half unit lowers it by half an LSB. After the chain has settled, six successive-approximation steps follow, MSB first. Each lets both poles settle for 16 cycles of clk_ctl and then strobes the comparator, and a decision of 1 (output above zero) clears the bit under trial. With the half unit on during the search, the final code leaves the output within half an LSB of zero. The mixer is then unmuted, the half unit turns off, and the code is held on trim until en falls.
+
+| Step | Cycles of clk_ctl | Time |
+|---|---|---|
+| Synchroniser | 2 | 71 ns |
+| Restart (16 cycles), mute, code 100000 with the half unit, settle (16) | 32 | 1.14 us |
+| Six steps, each 16 cycles of settling and a strobe | 6 x 17 | 3.63 us |
+| en to cal_done | 136 | 4.84 us |
+
+![Calibration of the model at tt with 10 mV of added offset; the codes under trial are marked at each strobe](calibration.png)
+
+## Results
+
+The transistor figures come from the CI run of commit 2490e9d (`.ci/run` in a fresh clone), and the model figures from the model's own benches in the same run. Rows whose bench is a make target come from the recorded runs in runs/, each of which names its commit. The whole-chain benches simulate the core extracted from its layout, the block benches the schematic. The model takes every parameter from block runs at the same corner and mismatch seed (model/blocks), and the state machine's RTL calibrates it in Icarus.
+
+| Figure | tt | Worst corner | Specification | Bench | From |
+|---|---|---|---|---|---|
+| Conversion gain at f_LO + 0.5 MHz | 39.40 dB | 37.77 dB (ss_hot) | at least 32 dB | conversion | extracted core |
+| Rejection of f_LO + 20 MHz | 38.44 dB | 38.26 dB (ss_cold) | at least 30 dB | conversion | extracted core |
+| Power | 7.76 mW | | at most 12 mW at tt | conversion | extracted core |
+| Supply rejection, 10 mV at 1 MHz, worst of 8 mismatch samples | 39.9 dB | | at least 34 dB | supply | extracted core |
+| Output offset after calibration, worst of 20 samples | 1.90 mV | | at most 4 mV | calibration | model |
+| Output offset before trim, 20 samples | -7.48 to +9.14 mV | | reported | calibration | model |
+| Calibration time from en, with +10 and -10 mV added | 4.91 us | 4.91 us (every corner) | at most 6 us | calibration | model |
+| Gain, model against transistors, f_LO + 1 MHz | 0.20 dB | 0.32 dB (ff_hot) | at most 1 dB | model | model and extracted core |
+| Start-up, en to every self-biased node within 5 mV | 0.67 us | 0.84 us (ss_cold) | at most 1 us | startup | extracted core |
+| OTA phase margin | 82 deg | 75 deg (ff_hot) | at least 60 deg | stability | schematic |
+| TA bias loop phase margin | 106 deg | 98 deg (ss_cold) | at least 60 deg | stability | schematic |
+| Noise figure, estimate from .noise | 4.8 dB | 5.3 dB (ff_hot) | at most 10 dB (stretch) | noise | schematic |
+| History pole of the whole chain | 1.95 MHz | 1.86 to 1.98 MHz | | history (`make history`) | extracted core |
+| History pole of the core alone | 2.75 MHz | 2.74 to 2.77 MHz | 2.51 to 2.90 MHz | core (signoff/core.toml) | extracted core |
+| Buffer pole of the core alone | 2.71 MHz | 2.70 to 2.71 MHz | | core (signoff/core.toml) | extracted core |
+| Gain 3 dB below its low-IF value | 1.5 MHz | 1.5 MHz (ss_hot) | | curves (`make model_curves`) | model |
+| Input 1 dB compression, estimate | -10.7 dBm | -15.2 dBm (ss_cold) | | ta_transfer (`make linearity`) | schematic TA, chain after it linear |
+| Input IIP3, estimate | -0.7 dBm | -5.4 dBm (ss_cold) | | ta_transfer (`make linearity`) | schematic TA, chain after it linear |
+| State machine bench failures, with the model as plant | 0 | | 0 | logic | RTL and model |
+| Unknown outputs after reset | 0 | | 0 | logic | RTL |
+| Routing and rule violations of seltap_ctrl | 0 | | 0 | flow | OpenROAD, sky130_fd_sc_hd |
+| Worst setup and hold slack, slow and fast with 5% derate | 25.61 ns setup, 0.128 ns hold | | at least 0 | flow | OpenROAD, sky130_fd_sc_hd |
+| Smallest V_DS - V_DSAT of the devices that must stay saturated | -107 mV | -541 mV (ff_hot, 1.98 V) | at least 50 mV (design review), unmet | op | schematic |
+
+The compression and IIP3 figures are referred to the available power of the 100 ohm differential source. They are estimates from the TA pair's transfer curve at each corner, because the model takes the switches, capacitors and OTAs after the TA as linear (`runs/linearity.md`).
+
+One row is unmet. The bias block's replica of the TA's PMOS has a cascode whose gate is on vss, and at ff_hot it sits 541 mV into triode. The margins of the TA's input device and of that cascode add up to V_SG - 2 V_DSAT of the replica, which is negative at ff_hot whatever the cascode's bias. Three recorded attempts are in `runs/saturation_margin.md`, and the row stays on the pending list with that figure. It costs the TA some accuracy of its bias current at the fast corner, and every gain, rejection and supply row is met there.
+
+The whole transistor chain with the state machine in d_cosim (`make cosim`, `runs/cosim_tt.md`, schematic core) calibrated at tt to code 31, left -0.44 mV of output offset, settled within half an LSB 4.89 us after en and then converted at 39.72 dB. The model gives 4.91 us at tt for its own time.
+
+## Curves
+
+![Conversion gain against IF from the model at tt and ss_hot](gain_if.png)
+
+![Rejection of a blocker against its offset from f_LO, from the model](rejection.png)
+
+The model's gain against IF was checked against the transistor chain at f_LO + 8 MHz, above both poles: the model reads 0.56 dB high at tt and 0.65 dB high at ss_hot (`runs/model_curves.md`).
+
+## Layout
+
+The sampling core is drawn by a Magic script (layout/core.tcl) from the kit's generators. The eight rotating capacitors of each side sit in a common-centroid array with the other side's, inside a ring of dummy units, and the history and buffer capacitors are built from the same 0.5 pF unit. The core is clean in the kit's KLayout rules and in Magic's and matches its schematic (signoff/core.toml).
+
+![Layout of the sampling core](core_layout.png)
