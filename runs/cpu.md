@@ -2,18 +2,25 @@
 
 ## Final CI run
 
-CPU minutes of each bench in the CI run of commit 86456d9 (`.ci/run` in a fresh clone with an empty HOME, on this 8-core machine): 14.5 minutes of wall time and 100.6 CPU-minutes in all (100.0 user and 0.6 system, from `time` around `.ci/run`), against the 200 that design review R5 and R13 set. The benches' figures were read from `ps` every 5 seconds while the run went on, so each is up to 5 seconds short per run, and runs shorter than that are left out. The whole-chain benches simulate the extracted core.
+CPU minutes of the CI run of commit 2490e9d (`.ci/run` in a fresh clone with an empty HOME, on this 8-core machine): 31.0 minutes of wall time and 178.3 CPU-minutes in all (176.5 user and 1.7 system, from `time` around `.ci/run`), against the 200 that design review R5 and R13 set. The model's benches, their two planted faults and the flow added about 70 CPU-minutes to the run before them. The benches' figures were read from `ps` every 5 seconds while the run went on, so each is up to 5 seconds short per run, and runs shorter than that are left out. The whole-chain benches simulate the extracted core.
 
-| Bench | Runs | CPU minutes, longest run | CPU minutes, all runs |
-|---|---|---|---|
-| supply (8 mismatch samples at tt) | 8 | 7.1 | 45.6 |
-| conversion | 4 | 8.2 | 28.2 |
-| startup | 4 | 4.7 | 15.8 |
-| comparator (20 mismatch samples and 4 corners) | 24 | 0.2 | 2.7 |
-| core (signoff/core.toml, 3 corners) | 3 | 0.7 | 1.9 |
-| dac | 4 | 0.4 | 1.3 |
-| stability (with the planted fault's reruns), klayout DRC, ota, op, noise, transconductor, logic, Magic and netgen, pytest | | each under 0.3 | about 4.5 |
-| all, by `time` | | | 100.6 |
+| Bench | Runs | CPU minutes, all runs |
+|---|---|---|
+| supply (8 mismatch samples at tt) | 8 | 54.5 |
+| conversion | 4 | 35.1 |
+| startup | 4 | 18.2 |
+| core (signoff/core.toml, 3 corners) | 3 | 3.2 |
+| comparator (20 mismatch samples and 4 corners) | 24 | 1.8 |
+| dac | 4 | 1.0 |
+| calibration, model, the faults dac_step_tenth and step_last_two, the flow and pytest | | 57.4 together |
+| stability, ota, op, noise, transconductor, logic, KLayout DRC, Magic and netgen | | about 7 |
+| all, by `time` | | 178.3 |
+
+The sampler matched processes by the clone's path in their command line, and the model's block runs and its transistor run start ngspice in their run folders by a relative path, so their share is the remainder. From single runs at tt on a loaded machine: a calibration run takes about 46 CPU-seconds (35 in the block runs, most in the TA's, and 11 in Icarus), a model run about 3.5 CPU-minutes (its 1.3 us transistor run), and the flow about 3 CPU-minutes. So calibration takes about 18 CPU-minutes over its 24 runs, model about 14, the fault dac_step_tenth about 15 (the offset row's 20 samples) and step_last_two about 3.
+
+## Before the model
+
+The CI run of commit 86456d9, before the model, the flow and their faults, took 14.5 minutes of wall time and 100.6 CPU-minutes: supply 45.6, conversion 28.2, startup 15.8, comparator 2.7, core 1.9 and dac 1.3 CPU-minutes, and about 4.5 for the rest.
 
 ## Two cores
 
