@@ -31,6 +31,21 @@ At 8 MHz the gain falls about 12 dB per octave, so 0.6 dB is a pole about 3.5% h
 
 At 20 MHz the model gives 38.7 dB at tt against 38.4 dB from the transistors (conversion bench, CI). The rejection is a ratio of two gains through the same poles, so it hardly moves with the corner.
 
+## Calibration trace
+
+doc/calibration.png is the model at tt on runs/model_params_tt.txt with 10 mV added to the output OTA's offset on side p, calibrated by the RTL (tb_calibration, as the calibration bench runs it). The search reads these outputs at its strobes, with the half unit on:
+
+| Strobe, from en | Code under trial | if_p - if_n |
+|---|---|---|
+| 1.756 us | 32 | 9.98 mV |
+| 2.360 us | 16 | -2.55 mV |
+| 2.965 us | 24 | 3.61 mV |
+| 3.569 us | 20 | 0.53 mV |
+| 4.174 us | 18 | -1.06 mV |
+| 4.778 us | 19 | -0.29 mV |
+
+It ends on code 19, the best code of the exhaustive sweep, with 0.13 mV left at the output (an LSB is 0.790 mV), and the output stays within half an LSB of that from 4.91 us after en.
+
 ## Command
 
     make model_curves
