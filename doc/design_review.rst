@@ -55,10 +55,10 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - Conversion window 0.6 to 2.6 us, supply window 1 to 2 us, start-up record 1.3 us; the
        long benches run on a smooth LO with KLU (R13). The steps bench and the supply floor are
        recorded runs outside CI.
-     - Each run's time in ``runs/cpu.md``, from the final CI run: 100.6 CPU-minutes in all (CI
-       run of commit 86456d9). On two cores (``taskset -c 0,1``, commit 668014b) the whole check
-       took 39.3 minutes. The floor (supply bench without ripple, ``make floor``) is in
-       ``runs/cpu.md``.
+     - Each run's time in ``runs/cpu.md``: with the model, its faults and the flow the whole check
+       took 178.3 CPU-minutes in 31.0 minutes on eight cores (CI run of commit 2490e9d) and 135.4
+       CPU-minutes in 73.4 minutes on two (``taskset -c 0,1``, commit 1068051). The floor (supply
+       bench without ripple, ``make floor``) is in ``runs/cpu.md``.
    * - R6
      - The comparator's latch pairs add 1.4 to 2.5 mV of offset, and a plain search leaves a full LSB.
      - Blocks offset.
@@ -154,8 +154,10 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - CI overruns on two cores.
      - LO and LOB from a smooth tanh source with the same edges (no breakpoints), KLU in the
        whole-chain benches, supply samples started at their settled charges, start-up record 1.3 us.
-     - ``runs/cpu.md``: each bench's CPU time from the final CI run (100.6 CPU-minutes, against
-       about 265 before), and the option measurements.
+     - ``runs/cpu.md``: each bench's CPU time (100.6 CPU-minutes before the model, against about
+       265 before these changes, and 178.3 with the model), and the option measurements. The
+       model bench's transistor run is one 1.3 us record at f_LO + 1 MHz, about 3.5 CPU-minutes
+       a corner, not a second conversion bench.
    * - R14
      - The planned model and logic faults would fail nothing.
      - The specification's model and logic faults would be missing.

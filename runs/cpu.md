@@ -24,9 +24,27 @@ The CI run of commit 86456d9, before the model, the flow and their faults, took 
 
 ## Two cores
 
-The same check at commit 668014b (the figures above plus their documents), `.ci/run` in a fresh clone under `taskset -c 0,1`, took 39.3 minutes of wall time and 77.6 CPU-minutes (77.1 user, 0.5 system), inside the 120 minutes that a two-core machine allows. With two runs at a time each run costs less CPU than with eight: supply 36.2, conversion 20.7, startup 11.7, core 1.8, comparator 1.8 and dac 1.0 CPU-minutes, read from `ps` every 5 seconds. Its verdicts and figures were those of the 8-core run.
+The same check at commit 1068051 (the code of 2490e9d with its documents), `.ci/run` in a fresh clone under `taskset -c 0,1`, took 73.4 minutes of wall time and 135.4 CPU-minutes (133.9 user, 1.5 system), inside the 120 minutes that a two-core machine allows. Its verdicts and figures were those of the 8-core run. With two runs at a time each run costs less CPU than with eight. This time the sampler also read each process's working folder, so the model's runs are counted by bench, though the block runs of a few seconds each are mostly missed:
 
-The first circuit's CI run (commit 0565952) took about 265 CPU-minutes: supply 124, conversion 85, start-up 52. The smooth LO and KLU below roughly halved the cost per simulated microsecond, the start-up record went from 2 to 1.3 us, and the supply samples start near their settled state. Outside CI, `make history` took about 5 CPU-minutes per corner, `make supply_code0` about 5 per sample and `make crossed` 12.1 CPU-minutes for its 56 runs.
+| Bench | Runs | CPU minutes, as sampled |
+|---|---|---|
+| supply | 8 | 38.5 |
+| conversion | 4 | 26.3 |
+| model | 4 | 14.4 |
+| startup | 4 | 13.3 |
+| calibration | 24 | 6.4 |
+| fault dac_step_tenth (the offset row's 20 samples) | 20 | 5.2 |
+| core (signoff/core.toml) | 3 | 2.5 |
+| comparator | 24 | 1.8 |
+| flow | 1 | 1.4 |
+| logic, with its pytest runs | | 1.3 |
+| fault step_last_two | 4 | 1.0 |
+| dac | 4 | 0.8 |
+| the rest (stability, noise, op, ota, transconductor, KLayout, Magic, netgen, signoff) | | about 1 |
+| sampled in all | | 114.1 |
+| all, by `time` | | 135.4 |
+
+The 21 CPU-minutes that the sampler missed are processes shorter than its 5 seconds, most of them the block runs of the calibration bench and of the fault dac_step_tenth. The two-core run before the model (commit 668014b) took 39.3 minutes and 77.6 CPU-minutes.
 
 ## Where the time goes
 
