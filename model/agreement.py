@@ -9,7 +9,7 @@ import numpy as np
 
 from measure import MeasureError, tones, wrdata
 from measure.conversion import wanted_aliases
-from model import simulate
+from model import blocks, simulate
 from model.simulate import F_LO, report
 
 F_FRAME = F_LO / 32
@@ -45,13 +45,12 @@ def inside(time, start, stop):
 
 def transistor_gain(work, header, netlist, f_if=F_IF):
     deck = Path(work) / "chain_run.sp"
-    body = (simulate.ROOT / "model" / "chain.sp").read_text().split("\n", 1)[1]
+    text = blocks.deck_text("chain", header, netlist, simulate.ROOT, source=simulate.ROOT / "model" / "chain.sp")
     if f_if != F_IF:
-        if body.count(" fif=1e6 ") != 1:
+        if text.count(" fif=1e6 ") != 1:
             raise MeasureError("model/chain.sp does not set fif=1e6 once")
-        body = body.replace(" fif=1e6 ", f" fif={f_if:g} ")
-    deck.write_text(f"* chain\n.include {header}\n.include {netlist}\n"
-                    + body.replace("$ROOT", str(simulate.ROOT)))
+        text = text.replace(" fif=1e6 ", f" fif={f_if:g} ")
+    deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, capture_output=True, text=True)
     (Path(work) / "chain_run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

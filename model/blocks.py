@@ -46,10 +46,12 @@ class BlockError(RuntimeError):
     """A block run that failed or printed figures that cannot be trusted."""
 
 
-def deck_text(name, header, netlist, root):
-    """The runnable deck: the title line, the corner header and the cells, then the deck's body."""
-    source = (DECKS / f"{name}.sp").read_text()
-    title, _, body = source.partition("\n")
+def deck_text(name, header, netlist, root, source=None):
+    """The runnable deck: the title line, the corner header and the cells, then the deck's body.
+
+    The deck is model/blocks/NAME.sp unless another source file is given."""
+    text = Path(source or DECKS / f"{name}.sp").read_text()
+    title, _, body = text.partition("\n")
     body = body.replace("$ROOT", str(root))
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 

@@ -105,11 +105,15 @@ def settle_time(record, tolerance):
     return settled - record.t_en
 
 
+def compile_benches(work):
+    simulate.compile_bench("tb_calibration", work, with_rtl=True)
+    simulate.compile_bench("tb_sweep", work)
+
+
 def run_search_files(params, work):
     """Compile and run both benches once on the parameters given, as a test would."""
     params = dict(params, f_lo_hz=F_LO)
-    simulate.compile_bench("tb_calibration", work, with_rtl=True)
-    simulate.compile_bench("tb_sweep", work)
+    compile_benches(work)
     return run_search(params, work, "test", 0.0)
 
 
@@ -131,9 +135,7 @@ def run_search(params, work, name, extra_offset):
 def main(argv=None):
     args = simulate.bench_parser(__doc__).parse_args(argv)
     work, params = simulate.prepare(args)
-
-    simulate.compile_bench("tb_calibration", work, with_rtl=True)
-    simulate.compile_bench("tb_sweep", work)
+    compile_benches(work)
 
     # Offsets before and after trim, as the sample draws them
     plain, plain_sweep = run_search(params, work, "plain", 0.0)

@@ -9,10 +9,13 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.simulate import MODEL  # noqa: E402
+
 BENCH_DIR = ROOT / "tests" / "logic"
 CASES = ROOT / "tests" / "cases" / "logic_sar.txt"
 PLANT = ROOT / "tests" / "cases" / "logic_plant.txt"
-MODEL = [ROOT / "model" / name for name in ("model_params.sv", "seltap_side.sv", "seltap_model.sv")]
 
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d+)?)$")
 
