@@ -46,7 +46,7 @@ Every figure below comes from the CI run of commit 2490e9d (`.ci/run` in a fresh
 
 The saturation margin is missed by the bias replica's PMOS cascode, which cannot be kept saturated at every corner with its gate on vss; `runs/saturation_margin.md` gives the analysis and three recorded attempts, and the row stays on the pending list with its best figure. The core's layout is clean in the kit's KLayout deck and in Magic's rules and matches its schematic (`signoff/core.toml`). All four planted faults are caught: the OTA's Miller capacitor at a quarter fails `ota_stability`, one slip in the common-centroid map fails LVS, the DAC step resistor at a tenth of its length fails `offset` in the model, and the per-step settle count cut to 2 leaves the model's search three codes from the best code, so `calibration_time` gets no figure.
 
-Runs outside CI, each recorded with its commit: the history node of the extracted chain (`make history`, `runs/history.md`) has its pole at 1.95 MHz at tt and 1.86 to 1.98 MHz over the corners; the supply samples at code 000000 (`make supply_code0`, `runs/supply_offsets.md`) give 37.0 dB at worst; the short benches at eight crossed corners are in `runs/crossed_corners.md`. The model's gain against IF and rejection against blocker offset at tt and ss_hot, with a transistor check at f_LO + 8 MHz, are in `runs/model_curves.md` (`make model_curves`), and the P1dB and IIP3 estimates from the TA's transfer curve in `runs/linearity.md` (`make linearity`: -10.7 and -0.7 dBm at tt, -15.2 and -5.4 dBm at ss_cold). The whole transistor chain calibrated at tt with the state machine in d_cosim (`make cosim`, schematic core, `runs/cosim_tt.md`): it found code 31, left -0.44 mV of output offset and settled 4.89 us after en. The CI run took 178.3 CPU-minutes in 31 minutes on eight cores, and the same check on two cores 73.4 minutes (`runs/cpu.md`).
+Runs outside CI, each recorded with its commit: the history node of the extracted chain (`make history`, `runs/history.md`) has its pole at 1.95 MHz at tt and 1.86 to 1.98 MHz over the corners; the supply samples at code 000000 (`make supply_code0`, `runs/supply_offsets.md`) give 37.0 dB at worst; the short benches at eight crossed corners are in `runs/crossed_corners.md`. The model's gain against IF and rejection against blocker offset at tt and ss_hot, with a transistor check at f_LO + 8 MHz, are in `runs/model_curves.md` (`make model_curves`), and the P1dB and IIP3 estimates from the TA's transfer curve in `runs/linearity.md` (`make linearity`: -10.7 and -0.7 dBm at tt, -15.2 and -5.4 dBm at ss_cold). The whole transistor chain calibrated at tt with the state machine in d_cosim (`make cosim`, schematic core, `runs/cosim_tt.md`): it found code 31, left -0.44 mV of output offset and settled 4.89 us after en. The CI run took 178.3 CPU-minutes in 31 minutes on eight cores, the same check 73.4 minutes on two cores, and the final CI run (commit 57b9b91, same figures) 168.3 CPU-minutes in 30.1 minutes (`runs/cpu.md`).
 
 ![Layout of the sampling core](doc/core_layout.png)
 

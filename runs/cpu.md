@@ -2,21 +2,27 @@
 
 ## Final CI run
 
-CPU minutes of the CI run of commit 2490e9d (`.ci/run` in a fresh clone with an empty HOME, on this 8-core machine): 31.0 minutes of wall time and 178.3 CPU-minutes in all (176.5 user and 1.7 system, from `time` around `.ci/run`), against the 200 that design review R5 and R13 set. The model's benches, their two planted faults and the flow added about 70 CPU-minutes to the run before them. The benches' figures were read from `ps` every 5 seconds while the run went on, so each is up to 5 seconds short per run, and runs shorter than that are left out. The whole-chain benches simulate the extracted core.
+CPU minutes of the CI run of commit 57b9b91 (`.ci/run` in a fresh clone with an empty HOME, on this 8-core machine): 30.1 minutes of wall time and 168.3 CPU-minutes in all (166.5 user and 1.7 system, from `time` around `.ci/run`), against the 200 that design review R5 and R13 set. The model's benches, their two planted faults and the flow added about 68 CPU-minutes to the run before them. Each process under the clone was read from `ps` with its working folder every 5 seconds while the run went on, so each run is up to 5 seconds short, and runs shorter than that are mostly missed. The whole-chain benches simulate the extracted core.
 
-| Bench | Runs | CPU minutes, all runs |
+| Bench | Runs | CPU minutes, as sampled |
 |---|---|---|
-| supply (8 mismatch samples at tt) | 8 | 54.5 |
-| conversion | 4 | 35.1 |
-| startup | 4 | 18.2 |
-| core (signoff/core.toml, 3 corners) | 3 | 3.2 |
-| comparator (20 mismatch samples and 4 corners) | 24 | 1.8 |
-| dac | 4 | 1.0 |
-| calibration, model, the faults dac_step_tenth and step_last_two, the flow and pytest | | 57.4 together |
-| stability, ota, op, noise, transconductor, logic, KLayout DRC, Magic and netgen | | about 7 |
-| all, by `time` | | 178.3 |
+| supply (8 mismatch samples at tt) | 8 | 50.6 |
+| conversion | 4 | 34.0 |
+| model (its 1.3 us transistor run and block runs) | 4 | 18.2 |
+| startup | 4 | 16.4 |
+| calibration (20 mismatch samples and 4 corners) | 24 | 7.7 |
+| fault dac_step_tenth (the offset row's 20 samples) | 20 | 7.3 |
+| comparator (20 mismatch samples and 4 corners) | 24 | 2.1 |
+| core (signoff/core.toml, 3 corners) | 3 | 1.9 |
+| flow | 1 | 1.5 |
+| dac | 4 | 1.2 |
+| fault step_last_two | 4 | 1.1 |
+| logic, with its pytest runs | | 1.1 |
+| the rest (stability, noise, op, ota, transconductor, KLayout, Magic, netgen, signoff, pytest) | | about 1 |
+| sampled in all | | 144.2 |
+| all, by `time` | | 168.3 |
 
-The sampler matched processes by the clone's path in their command line, and the model's block runs and its transistor run start ngspice in their run folders by a relative path, so their share is the remainder. From single runs at tt on a loaded machine: a calibration run takes about 46 CPU-seconds (35 in the block runs, most in the TA's, and 11 in Icarus), a model run about 3.5 CPU-minutes (its 1.3 us transistor run), and the flow about 3 CPU-minutes. So calibration takes about 18 CPU-minutes over its 24 runs, model about 14, the fault dac_step_tenth about 15 (the offset row's 20 samples) and step_last_two about 3.
+The 24 CPU-minutes that the sampler missed are processes shorter than its 5 seconds, most of them the block runs of the calibration bench and of the fault dac_step_tenth, which take 2 to 7 CPU-seconds each. From single runs at tt, a calibration run takes about 46 CPU-seconds (35 in the block runs, most in the TA's, and 11 in Icarus), so calibration takes about 18 CPU-minutes over its 24 runs and the fault dac_step_tenth about 15. The CI run of commit 2490e9d, with the same benches and figures, took 178.3 CPU-minutes in 31.0 minutes.
 
 ## Before the model
 
