@@ -8,7 +8,7 @@ vbias_rail nbr 0 {vdd}
 ib nbr ibias 20u
 ven en 0 {vdd}
 vdd vdd 0 {vdd}
-xbias ibias en vbp vbpt vcasn vcm vstep vdd 0 bias
+xbias ibias en vbp vbpt vbpt vcasn vcm vstep vdd 0 bias
 
 vrf rf_s 0 dc 0.9 ac 1
 rs rf_s rf 50

@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 vbias_rail nbr 0 {vdd}
 ib nbr ibias 20u
 ven en 0 {vdd}
-xbias ibias en ota_vbp vbpt vcasn vcm vstep vdd 0 bias
+xbias ibias en ota_vbp vbpt vbpt vcasn vcm vstep vdd 0 bias
 
 * buffer capacitors, held at V_cm through a bench-only 1 Gohm
 vota_cm ota_cm 0 {ota_vcm}
@@ -129,6 +129,16 @@ let bias_mpt_vmargin = abs(@m.xbias.xmpt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m
 let bias_mpt_ua = 1e6*abs(@m.xbias.xmpt.msky130_fd_pr__pfet_01v8[id])
 let bias_mptc_vmargin = abs(@m.xbias.xmptc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmptc.msky130_fd_pr__pfet_01v8[vdsat])
 let bias_mptc_ua = 1e6*abs(@m.xbias.xmptc.msky130_fd_pr__pfet_01v8[id])
+let bias_mntc_vmargin = abs(@m.xbias.xmntc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmntc.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_mntc_ua = 1e6*abs(@m.xbias.xmntc.msky130_fd_pr__nfet_01v8[id])
+let bias_mnt_vmargin = abs(@m.xbias.xmnt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmnt.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_mnt_ua = 1e6*abs(@m.xbias.xmnt.msky130_fd_pr__nfet_01v8[id])
+let bias_mns_vmargin = abs(@m.xbias.xmns.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmns.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_mns_ua = 1e6*abs(@m.xbias.xmns.msky130_fd_pr__nfet_01v8[id])
+let bias_mnsc_vmargin = abs(@m.xbias.xmnsc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmnsc.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_mnsc_ua = 1e6*abs(@m.xbias.xmnsc.msky130_fd_pr__nfet_01v8[id])
+let bias_mpa_vmargin = abs(@m.xbias.xmpa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpa.msky130_fd_pr__pfet_01v8[vdsat])
+let bias_mpa_ua = 1e6*abs(@m.xbias.xmpa.msky130_fd_pr__pfet_01v8[id])
 let bias_mpc1_vmargin = abs(@m.xbias.xmpc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpc1.msky130_fd_pr__pfet_01v8[vdsat])
 let bias_mpc1_ua = 1e6*abs(@m.xbias.xmpc1.msky130_fd_pr__pfet_01v8[id])
 let bias_mnc1_vmargin = abs(@m.xbias.xmnc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmnc1.msky130_fd_pr__nfet_01v8[vdsat])
@@ -149,13 +159,15 @@ let ta_mpc_vmargin = abs(@m.xta.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xta
 let ta_mpc_ua = 1e6*abs(@m.xta.xmpc.msky130_fd_pr__pfet_01v8[id])
 print bias_mn0_vmargin bias_mn0_ua bias_mn1_vmargin bias_mn1_ua bias_mp0_vmargin bias_mp0_ua
 print bias_mn2_vmargin bias_mn2_ua bias_mpt_vmargin bias_mpt_ua bias_mptc_vmargin bias_mptc_ua
+print bias_mntc_vmargin bias_mntc_ua bias_mnt_vmargin bias_mnt_ua bias_mns_vmargin bias_mns_ua
+print bias_mnsc_vmargin bias_mnsc_ua bias_mpa_vmargin bias_mpa_ua
 print bias_mpc1_vmargin bias_mpc1_ua bias_mnc1_vmargin bias_mnc1_ua bias_mpcm_vmargin bias_mpcm_ua
 print bias_mpst_vmargin bias_mpst_ua ta_mn_vmargin ta_mn_ua ta_mnc_vmargin ta_mnc_ua
 print ta_mp_vmargin ta_mp_ua ta_mpc_vmargin ta_mpc_ua
 
 * smallest V_DS - V_DSAT of the devices that must stay saturated
-* diodes, switches and latch devices are left out
-let saturated = vector(19)
+* diodes, switches and latch devices are left out, but the replica's NMOS input counts as the copy of the TA's
+let saturated = vector(24)
 let saturated[0] = ota_ref_p_vmargin
 let saturated[1] = ota_sink_vmargin
 let saturated[2] = ota_tail_vmargin
@@ -168,13 +180,18 @@ let saturated[8] = bias_mn1_vmargin
 let saturated[9] = bias_mn2_vmargin
 let saturated[10] = bias_mpt_vmargin
 let saturated[11] = bias_mptc_vmargin
-let saturated[12] = bias_mpc1_vmargin
-let saturated[13] = bias_mpcm_vmargin
-let saturated[14] = bias_mpst_vmargin
-let saturated[15] = ta_mn_vmargin
-let saturated[16] = ta_mnc_vmargin
-let saturated[17] = ta_mp_vmargin
-let saturated[18] = ta_mpc_vmargin
+let saturated[12] = bias_mntc_vmargin
+let saturated[13] = bias_mnt_vmargin
+let saturated[14] = bias_mns_vmargin
+let saturated[15] = bias_mnsc_vmargin
+let saturated[16] = bias_mpa_vmargin
+let saturated[17] = bias_mpc1_vmargin
+let saturated[18] = bias_mpcm_vmargin
+let saturated[19] = bias_mpst_vmargin
+let saturated[20] = ta_mn_vmargin
+let saturated[21] = ta_mnc_vmargin
+let saturated[22] = ta_mp_vmargin
+let saturated[23] = ta_mpc_vmargin
 let saturated_margin_mv = 1e3*vecmin(saturated)
 print saturated_margin_mv
 .endc

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vbias_rail nbr 0 {vdd}
 ib nbr ibias 20u
 ven en 0 {vdd}
-xbias ibias en vbp vbpt vcasn vcm vstep vdd 0 bias
+xbias ibias en vbp vbpt vbpt vcasn vcm vstep vdd 0 bias
 
 vin in 0 {ota_vcm}
 xdut in out out vbp vdd 0 ota

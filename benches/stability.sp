@@ -1,4 +1,4 @@
-stability of the output OTA and the transconductor bias loop
+stability of the output OTA, the transconductor bias loop, the dump OTA and the bias replica loop
 
 * ---------------------------------------------------------------------------
 * OTA part: both output OTAs in unity gain from their buffer capacitors,
@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 vbias_rail nbr 0 {vdd}
 ib nbr ibias 20u
 ven en 0 {vdd}
-xbias ibias en ota_vbp vbpt vcasn vcm vstep vdd 0 bias
+xbias ibias en ota_vbp vbpt vbpt vcasn vcm vstep vdd 0 bias
 
 * buffer capacitors, held at V_cm through a bench-only 1 Gohm
 vota_cm ota_cm 0 {ota_vcm}
@@ -94,6 +94,24 @@ xdm_mix dm_lo_p dm_lo_n dm_x_p dm_x_n dm_h dm_h dm_dump_p dm_dump_n vdd 0 mixer
 xdm_ota dm_h dm_fb dm_dump_p ota_vbp vdd 0 ota
 vdm_inject dm_fb dm_dump_p dc 0 ac 0
 idm_inject 0 dm_fb dc 0 ac 0
+
+* ---------------------------------------------------------------------------
+* Replica part: a bias block of its own whose vbpt carries the two TAs of a
+* path, as at the top level, with their real sources and mixer nodes held at
+* V_cm. The replica loop is broken by Tian injection at the replica's gate.
+* ---------------------------------------------------------------------------
+irp_bias nbr rp_ibias 20u
+xrp_bias rp_ibias en rp_vbp rp_vbpt rp_gate rp_vcasn rp_vcm rp_vstep vdd 0 bias
+vrp_inject rp_gate rp_vbpt dc 0 ac 0
+irp_inject 0 rp_gate dc 0 ac 0
+vrp_rf_p rp_rf_ps 0 0.9
+vrp_rf_n rp_rf_ns 0 0.9
+rrp_rf_p rp_rf_ps rp_rf_p 50
+rrp_rf_n rp_rf_ns rp_rf_n 50
+vrp_x_p rp_x_p 0 0.3
+vrp_x_n rp_x_n 0 0.3
+xrp_ta_p rp_rf_p rp_x_p rp_gn_p rp_gn_p rp_vbpt rp_vcasn ta_restart ta_mute vdd 0 ta
+xrp_ta_n rp_rf_n rp_x_n rp_gn_n rp_gn_n rp_vbpt rp_vcasn ta_restart ta_mute vdd 0 ta
 
 .control
 set num_threads=1
@@ -176,5 +194,23 @@ let dump_loop = -1/(1 - 1/(2*(dump_a*dump_d - dump_b*dump_c) + dump_b + dump_c))
 wrdata dump_loop.txt dump_loop
 let dump_dc_loop_gain_db = db(mag(dump_loop[0]))
 print dump_dc_loop_gain_db
+alter idm_inject acmag=0
+
+* replica loop: Tian's two injections
+alter vrp_inject acmag=1
+ac dec 50 1k 10g
+set replica_voltage_run = $curplot
+alter vrp_inject acmag=0
+alter irp_inject acmag=1
+ac dec 50 1k 10g
+set replica_current_run = $curplot
+let replica_a = {$replica_voltage_run}.i(vrp_inject)
+let replica_b = {$replica_voltage_run}.v(rp_gate)
+let replica_c = {$replica_current_run}.i(vrp_inject)
+let replica_d = {$replica_current_run}.v(rp_gate)
+let replica_loop = -1/(1 - 1/(2*(replica_a*replica_d - replica_b*replica_c) + replica_b + replica_c))
+wrdata replica_loop.txt replica_loop
+let replica_dc_loop_gain_db = db(mag(replica_loop[0]))
+print replica_dc_loop_gain_db
 .endc
 .end

@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 vbias_rail nbr 0 {vdd}
 ib nbr ibias 20u
 ven en 0 {vdd}
-xbias ibias en vbp vbpt vcasn vcm vstep vdd 0 bias
+xbias ibias en vbp vbpt vbpt vcasn vcm vstep vdd 0 bias
 
 * per-side amplitude at the open-circuit source, opposite phases
 .param amplitude=1m

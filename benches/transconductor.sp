@@ -6,7 +6,7 @@ vsupply vdd 0 dc {vdd} sin({vdd} 10m 1e6)
 vbias_rail nbr 0 {vdd}
 ib nbr ibias 20u
 ven en 0 {vdd}
-xbias ibias en vbp vbpt vcasn vcm vstep vdd 0 bias
+xbias ibias en vbp vbpt vbpt vcasn vcm vstep vdd 0 bias
 
 vrf_p rfp_s 0 dc 0.9 ac 0
 vrf_n rfn_s 0 dc 0.9 ac 0

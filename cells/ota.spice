@@ -22,14 +22,16 @@ xinn mirror inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 
 xload_d mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=50.32
 xload first mirror vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=34.32 ps=50.32
 
-* second stage, 100 uA
-* driver at the load's current density, so its Vgs equals the mirror's
-xdrive out first vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=68.64 ps=84.64
-xsource out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=20 ad=58 as=58 pd=211.6 ps=231.6
-
-* Miller compensation, about 1.5 pF, with a 3.2 kohm nulling resistor whose zero sits near
+* second stage, 60 uA
+* Slew asks little of it: a frame's largest step at full IF swing is about 30 mV in 36 ns. The
+* current is set by the output pole, which must stay above the crossover with 2 pF and the
+* comparator on an output OTA at ff_hot. The driver shrank with the source, which keeps the
+* systematic offset near 0.26 mV.
+xdrive out first vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=46.4 ps=56.4
+xsource out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=34.8 as=34.8 pd=127.68 ps=139.16
+* Miller compensation, about 1.5 pF, with a 3.8 kohm nulling resistor whose zero sits near
 * the unity-gain frequency: the larger load gates put the mirror pole near 100 MHz
-xzero first zero vss sky130_fd_pr__res_high_po w=0.69 l=5
+xzero first zero vss sky130_fd_pr__res_high_po w=0.69 l=7
 xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 * estimate: bottom plate to substrate, 12.4 aF/um2 of metal3 plus fringe
 cbottom_miller out vss 16f

@@ -5,7 +5,7 @@
 + ibias en mute restart code0 code1 code2 code3 code4 code5 half strobe
 + if_p if_n dec
 
-xbias ibias en vbp vbpt vcasn vcm vstep vdd vss bias
+xbias ibias en vbp vbpt vbpt vcasn vcm vstep vdd vss bias
 
 * transconductors
 xta_p rf_p x_p gn_p gn_p vbpt vcasn restart mute vdd vss ta

@@ -31,16 +31,16 @@ cbot_cg gp vss 45f
 * r_b*c_g = 4.5 ns keeps the 1 MHz ripple on the gate within 3 percent
 xrbp vbpt gp vss sky130_fd_pr__res_high_po w=0.69 l=3.2
 
-* input pair: about 14 mS each at 1.5 mA in tt
-* The output sits at the NMOS V_GS, through R_f. At w=150 that left the PMOS cascode 17 mV
-* above V_DSAT at ff_hot; w=300 lowers V_GS and gives it 59 mV.
-xmp dp gp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=20 ad=43.5 as=47.8 pd=156 ps=171
-xmn dn gn vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=20 ad=43.6 as=52.2 pd=156 ps=187
+* input pair, 50 fingers each: the bias block's replica is one finger of every device here
+* The output sits at the NMOS V_GS, through R_f, and the PMOS cascode's margin is V_SG(xmpc)
+* less that level, so a wide NMOS keeps its V_GS low.
+xmp dp gp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=50 ad=87 as=87 pd=329 ps=341
+xmn dn gn vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=50 ad=87 as=87 pd=329 ps=341
 
 * narrow cascodes: their drains are part of the mixer node's capacitance
 * the PMOS cascode's gate is on vss: its V_SG of about 1.2 V leaves the input 0.4 V or more
-xmpc o vss dp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
-xmnc o vcasn dn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=10.6 ps=21.2
+xmpc o vss dp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=50 ad=11.6 as=11.6 pd=69 ps=70.6
+xmnc o vcasn dn vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=50 ad=14.5 as=14.5 pd=79 ps=80.6
 cwire_o o vss 5f
 * estimate: output wiring
 

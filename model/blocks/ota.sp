@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vbias_rail nbr 0 {vdd}
 ib nbr ibias 20u
 ven en 0 {vdd}
-xbias ibias en vbp vbpt vcasn vcm vstep vdd 0 bias
+xbias ibias en vbp vbpt vbpt vcasn vcm vstep vdd 0 bias
 
 * output OTAs
 vin_op in_op 0 dc 0.3 ac 0

@@ -8,7 +8,7 @@ vsupply vdd 0 {vdd}
 vbias_rail nbr 0 {vdd}
 ib nbr ibias 20u
 ven en 0 {vdd}
-xbias ibias en vbp vbpt vcasn vcm vstep vdd 0 bias
+xbias ibias en vbp vbpt vbpt vcasn vcm vstep vdd 0 bias
 
 * smooth LO of benches/clocks.inc
 * The sources run from t = 0 rather than from the first edge. The force sources hold LO high as

@@ -79,3 +79,15 @@ With NUM_CORES at 8 the flow took 334 CPU-seconds against 164 with 2 for the sam
 
 ## Linearity: IIP3 read before the TA's bias settled
 The first TA transfer runs kept 6 periods after 4 ns of settling per amplitude. The TA's bias nodes move under a large tone for much longer, and g3 read -0.0417 A/V^3 at tt against -0.0504 after 1 us (3 us gives the same), so IIP3 was 0.9 dB optimistic. Every corner now settles for 1 us. P1dB taken by straight-line interpolation was 2% off on a synthetic curve that turns from expansion to compression; it now uses a parabola in A^2 through the crossing.
+
+## Replica loop: narrow NMOS cascode fingers starved the input
+The first replica loop copied the TA at 50 fingers, with the NMOS cascode at 50 fingers of 0.42 um. The narrow fingers' threshold is higher, so at ss_cold and 1.62 V the cascode's V_GS took 1.13 V of the 1.22 V on vcasn and left the TA's NMOS input 89 mV of V_DS, 27 mV above V_DSAT (scratch op run of the bench op's netlist). The NMOS cascode fingers are now 1 um in the TA and the replica, which gives the input 191 mV.
+
+## Replica loop: PMOS cascode length traded against the PMOS input
+The PMOS cascode's margin is about its threshold less the TA's output level, and its source takes what the PMOS input needs. At l = 0.15 the cascode had -16 mV at ff_hot and 1.62 V; at l = 0.3 the input had -62 mV at ss_cold and 1.62 V (bench op). l = 0.18 leaves 88 and 101 mV.
+
+## Stability bench: a current source named as a resistor
+The replica part's reference source was first written as `rp_ib`, which ngspice reads as a 20 micro-ohm resistor. The replica loop found an operating point with vbpt at 75 mV and a loop gain of -46 dB, which the phase-margin measurement refused. The source is now `irp_bias`.
+
+## OTA at 60 uA: nulling resistor
+With the second stage cut from 100 to 60 uA the output OTA kept 61.9 degrees at ff_hot (bench stability). The nulling resistor went from l = 5 to 7 um, 2.9 to 3.8 kohm at tt (69 degrees at ff_hot). At 5.2 kohm the zero sat low enough to raise the crossover at ss_cold to 90 MHz and the margin fell to 55 degrees.

@@ -1,25 +1,38 @@
-# Saturation margin of the bias replica's cascode
+# Saturation margin and the bias replica loop
 
-Row `saturation_margin` takes the smallest V_DS - V_DSAT of the OTA, bias mirror, replica and TA devices that must stay saturated (bench `op`, schematic), with a floor of 50 mV. Every device meets it at the four locked corners except the cascode of the TA's PMOS replica in the bias block (`xmptc`). That device is in triode at tt, ss_hot and ff_hot, and this page records why the row stays unmet and what was tried.
+Row `saturation_margin` takes the smallest V_DS - V_DSAT of the OTA, bias mirror, replica and TA devices that must stay saturated (bench `op`, schematic), at 1.62, 1.8 and 1.98 V at every locked corner, with a floor of 50 mV. Row `ta_current` holds one TA side's current within 15% of its tt value over the same corners and supplies. Both are met with the replica loop described here.
 
-## Why it cannot be met as built
+## The replica loop
 
-The replica's input device `xmpt` is diode-connected through its cascode `xmptc`, whose gate sits on vss like the TA's own PMOS cascode. Its drain is therefore vbpt, one V_SG below vdd, and its source is one V_SG above ground. The margins of the TA's PMOS input and of the replica's cascode add up to
+The bias block holds one finger of each of the TA's four devices: the PMOS input (6 um), the PMOS cascode with its gate on vss (0.8 um, l = 0.18), the NMOS cascode on vcasn (1 um) and the NMOS input (6 um). The TA is built of 50 such fingers. The replica's NMOS gate sits on its own output, as the TA's sits on its output through R_f, so the replica is a 1/50 copy of the TA at every node, and its PMOS cascode drain is at the TA's drain level. A copy of the replica's NMOS pair carries the replica's current into a PMOS mirror, which returns it onto vbpt against the 20 uA that xmn2 sinks from ibias. The loop therefore moves vbpt until the replica carries 20 uA, and the TA carries 50 times that. vbpt is the loop's only high-impedance node, and its 2 pF capacitor with the two TAs' gate networks makes the dominant pole. Every other node of the loop is a diode or a cascode source.
 
-    margin(mp) + margin(mptc) = V_SG(mpt) - V_DSAT(mp) - V_DSAT(mptc)
+The earlier replica had its PMOS input diode-connected through its cascode, so the cascode's drain sat on vbpt, one V_SG below vdd, and its margin and the TA input's added up to V_SG - 2 V_DSAT whatever the gate bias (-541 mV at ff_hot, 1.98 V). With the cascode in triode the TA current followed the supply: 1.55 to 2.05 mA at ff_hot.
 
-whatever the supply or the cascode's gate voltage. At ff_hot that sum is -40 mV (`op` at ff_hot: 501 mV and -541 mV), so no gate bias can give both devices 50 mV.
+## Figures
 
-## Attempts
+`signoff sim signoff/seltap.toml op --corner CORNER` at the four corners, schematic, final cells (TA current of one side, the smallest margin and the device that sets it):
 
-Each attempt is a set of `op` runs on the schematic (`signoff sim CONFIG op --corner CORNER`) with the cells copied into build/ and changed there, and each has its record in runs/saturation_margin/. Only the change of attempt 3 went into the cells.
+| Corner | vdd (V) | TA current (uA) | Smallest margin (mV) | Device |
+|---|---|---|---|---|
+| tt | 1.62 | 1035 | 112 | sense cascode of the replica loop |
+| tt | 1.8 | 1034 | 179 | TA PMOS cascode |
+| tt | 1.98 | 1035 | 198 | TA PMOS cascode |
+| ss_cold | 1.62 | 1037 | 79 | sense cascode of the replica loop |
+| ss_cold | 1.8 | 1042 | 183 | replica sense NMOS |
+| ss_cold | 1.98 | 1048 | 200 | replica sense NMOS |
+| ss_hot | 1.62 | 1042 | 89 | sense cascode of the replica loop |
+| ss_hot | 1.8 | 1046 | 119 | TA PMOS cascode |
+| ss_hot | 1.98 | 1051 | 136 | TA NMOS cascode |
+| ff_hot | 1.62 | 1031 | 83 | replica PMOS cascode (TA's own: 88 mV) |
+| ff_hot | 1.8 | 1024 | 105 | replica PMOS cascode (TA's own: 110 mV) |
+| ff_hot | 1.98 | 1020 | 120 | NMOS cascode of the replica |
 
-| Attempt | Change | Result |
-|---|---|---|
-| 1 | Cascode gates of the TA and the replica on a bias vcasp instead of vss, swept 0 to 0.6 V at tt, ss_cold and ff_hot | ss_cold needs vcasp below 0.04 V (TA input 89 mV at 0 V), tt needs 0.16 to 0.28 V, ff_hot needs more than 0.75 V for the replica and less than 0.45 V for the TA input (at 0.6 V: replica cascode -79 mV, TA input 146 mV). No bias that tracks the supply fits all three. |
-| 2 | Replica without its cascode (xmpt diode-connected), TA NMOS input at w = 240 | Smallest margin 51 mV at ff_hot and 156 mV at tt (16 mV at ss_hot, in the vcasn source that attempt 3 mends), but the TA current fell to 1.03 mA at tt and 0.61 mA at ss_cold against 1.46 and 1.39 mA, because the diode's V_SD no longer matches the TA input's. That costs several dB of gain at ss_cold, so it was dropped. |
-| 3 | TA NMOS input widened to w = 300 (kept in the cells) and the vcasn diode to w = 0.5 (kept) | Every TA device at 59 mV or more at the four locked corners (the PMOS cascode went from 17 to 59 mV at ff_hot), the vcasn source from 16 to 89 mV at ss_hot. The replica's cascode is unchanged: -107 mV at tt, -22 mV at ss_hot, -541 mV at ff_hot. |
+The TA current stays within 1020 to 1051 uA, -1.4% to +1.6% about its tt value. The TA's PMOS cascode, which had 36 mV at ff_hot and 1.62 V with the earlier cells, now has 88 mV, and its input device has 101 mV at ss_cold and 1.62 V. The loop's phase margin is 96 to 98 degrees at a crossover of 2.7 to 3.3 MHz (bench `stability`, row `replica_stability`).
 
-The best figure is the replica's cascode itself, -541 mV at ff_hot. A replica that keeps its cascode saturated needs its cascode's drain held apart from vbpt by a level shift of about 0.6 V at ff_hot, which leaves the current sink no headroom at ss_cold, or an amplifier that forces the replica's drain to the TA's; neither fits this issue's time. With the cascode in triode the replica's input device sees a V_SD closer to its own V_SG than to the TA's, so the TA current runs 1.46 mA at tt and 2.05 mA at ff_hot for 20 uA into ibias.
+## How the cascode length was chosen
 
-The crossed corners add one more case: at ff, 1.62 V, 85 C the TA's PMOS cascode has 36 mV with the cells of attempt 3 (it had -3.9 mV before, `runs/crossed_corners.md`).
+The margin of the PMOS cascode is about its threshold less the output level (the NMOS input's V_GS), and the margin of the PMOS input is what the cascode leaves of vdd. At l = 0.15 the cascode had -16 mV at ff_hot and 1.62 V while the input had 165 mV at ss_cold. At l = 0.3, whose threshold is higher, the cascode had 196 mV at ff_hot and the input -62 mV at ss_cold. At l = 0.18 the two worst cases are 88 and 101 mV. The NMOS cascode's fingers went from 0.42 to 1 um, because the narrow fingers' higher threshold left the NMOS input 27 mV at ss_cold.
+
+## Earlier attempts
+
+Three attempts with the earlier replica are kept in runs/saturation_margin/. Each was a set of `op` runs on a copy of the cells. They showed that no cascode bias fits every corner while the replica's cascode drain sits on vbpt, and that a replica without its cascode leaves the TA current at 0.61 mA at ss_cold. The record then said that every TA device had 59 mV or more at the four locked corners. That held at 1.98 V only, because at ff_hot the TA's PMOS cascode had 36.0 mV at 1.62 V and 48.2 mV at 1.8 V.
