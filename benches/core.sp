@@ -1,4 +1,4 @@
-* core: G_H and the history and buffer poles of the core alone, from differential current steps
+* core: G_H, the history and buffer poles and the zero-input mean on B of the core alone
 .include $ROOT/cells/phase_driver.spice
 .include $ROOT/benches/clocks.inc
 
@@ -48,5 +48,11 @@ tran 20p 590n
 set wr_singlescale
 set wr_vecnames
 wrdata core.txt v(h_p) v(h_n) v(b_p) v(b_n)
+
+* zero input: what the phase lines leave on B, over eight rotations of 71.1 ns
+alterparam istep=0
+reset
+tran 20p 570n
+wrdata core_zero.txt v(b_p) v(b_n)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""G_H and the history and buffer poles of the core from its current-step bench."""
+"""G_H, the history and buffer poles and the zero-input mean on B of the core, from its bench."""
 
 import math
 
@@ -38,6 +38,19 @@ def pole_hz(ratio, period):
     return -math.log(ratio) / (2 * math.pi * period)
 
 
+def rotation_mean(time, value, settle, rotation):
+    """Time average of value over the whole rotations that start after settle."""
+    first = math.ceil(settle / rotation)
+    last = math.floor(time[-1] / rotation * (1 + 1e-9))
+    if last - first < 2:
+        raise MeasureError(f"fewer than 2 whole rotations of {rotation:g} s after {settle:g} s")
+    start, stop = first * rotation, last * rotation
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return cli.time_average(moments, values)
+
+
 def main(argv=None):
     parser = cli.parser("G_H and the history and buffer poles of the core.")
     parser.add_argument("--file", default="core.txt")
@@ -45,6 +58,9 @@ def main(argv=None):
     parser.add_argument("--buffer-step", type=float, default=10e-9)
     parser.add_argument("--history-step", type=float, default=300e-9)
     parser.add_argument("--slot", type=float, default=SLOT)
+    parser.add_argument("--zero-file", default="core_zero.txt")
+    parser.add_argument("--settle", type=float, default=350e-9,
+                        help="time after which the zero-input run counts, seconds")
     args = parser.parse_args(argv)
 
     record = wrdata.read(cli.folder(args) / args.file, scale="time")
@@ -78,6 +94,11 @@ def main(argv=None):
     cli.report("g_h_us", 1e6 * 2 * args.current / rise)
     cli.report("f_h_mhz", 1e-6 * history_pole)
     cli.report("f_b_mhz", 1e-6 * buffer_pole)
+
+    # zero input: the mean of B over whole rotations, as the spur repeats once per rotation
+    zero = wrdata.read(cli.folder(args) / args.zero_file, scale="time")
+    offset = rotation_mean(zero.scale, zero["v(b_p)"] - zero["v(b_n)"], args.settle, 8 * args.slot)
+    cli.report("b_zero_mv", 1e3 * offset)
 
 
 if __name__ == "__main__":

@@ -19,6 +19,13 @@ def rotation(time, size):
     return pattern[np.floor(time / SLOT).astype(int) % 8]
 
 
+def write_zero(folder, offset, stop=570e-9, ripple=3e-3):
+    """Zero-input record whose B settles to offset, volts, under a charge pattern of one rotation."""
+    time = jittered_time(stop, 20e-12, seed=2)
+    buffer = (offset * (1 - np.exp(-time / 40e-9)) + rotation(time, ripple)) / 2
+    write_wrdata(folder / "core_zero.txt", "time", time, {"v(b_p)": 0.3 + buffer, "v(b_n)": 0.3 - buffer})
+
+
 def write_case(folder, tau_history, tau_buffer, g_h=60e-6, stop=590e-9, sign=1, ripple=2e-3):
     time = jittered_time(stop, 20e-12)
     history = sign * settling(time, 300e-9, 2 * CURRENT / g_h, tau_history) / 2 + rotation(time, ripple)
@@ -26,6 +33,7 @@ def write_case(folder, tau_history, tau_buffer, g_h=60e-6, stop=590e-9, sign=1, 
     columns = {"v(h_p)": 0.3 + history, "v(h_n)": 0.3 - history,
                "v(b_p)": 0.3 + buffer + history, "v(b_n)": 0.3 - buffer - history}
     write_wrdata(folder / "core.txt", "time", time, columns)
+    write_zero(folder, -0.4e-3)
 
 
 def pole_mhz(tau):
@@ -73,5 +81,33 @@ def test_bad_inputs_fail(tmp_path, cases):
     with pytest.raises(MeasureError, match="nan"):
         core.main(["--dir", str(tmp_path)])
     write_wrdata(tmp_path / "core.txt", "time", np.linspace(0, 590e-9, 100), {"v(h_p)": np.zeros(100)})
+    with pytest.raises(MeasureError, match="no column"):
+        core.main(["--dir", str(tmp_path)])
+
+
+@pytest.mark.parametrize("offset", [-0.7e-3, 0.25e-3])
+def test_zero_input_mean(tmp_path, capsys, offset):
+    write_case(tmp_path, 80e-9, 60e-9)
+    write_zero(tmp_path, offset)
+    figures = run_main(core.main, ["--dir", str(tmp_path)], capsys)
+    assert figures["b_zero_mv"] == pytest.approx(1e3 * offset, rel=1e-2)
+
+
+def test_zero_input_short_record_fails(tmp_path):
+    write_case(tmp_path, 80e-9, 60e-9)
+    write_zero(tmp_path, -0.4e-3, stop=480e-9)
+    with pytest.raises(MeasureError, match="fewer than 2 whole rotations"):
+        core.main(["--dir", str(tmp_path)])
+
+
+def test_zero_input_bad_inputs_fail(tmp_path, cases):
+    write_case(tmp_path, 80e-9, 60e-9)
+    (tmp_path / "core_zero.txt").unlink()
+    with pytest.raises(MeasureError, match="missing file"):
+        core.main(["--dir", str(tmp_path)])
+    (tmp_path / "core_zero.txt").write_text((cases / "nan.txt").read_text())
+    with pytest.raises(MeasureError, match="nan"):
+        core.main(["--dir", str(tmp_path)])
+    write_wrdata(tmp_path / "core_zero.txt", "time", np.linspace(0, 570e-9, 100), {"v(b_p)": np.zeros(100)})
     with pytest.raises(MeasureError, match="no column"):
         core.main(["--dir", str(tmp_path)])
