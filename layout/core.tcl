@@ -34,7 +34,9 @@ set rotating_map {pa0 nb0 pb0 na0 na1 pb1 nb1 pa1 pa2 nb2 pb2 na2 na3 pb3 nb3 pa
 # C_H and C_B above the rotating row
 # The second row is the first turned about the centre, with the fractions swapped, so each side's
 # C_H and C_B have their centroid at the middle of the array. Side p holds the upper left and the
-# lower right, side n the other two quarters. A dash is a spare site, drawn as a dummy.
+# lower right, side n the other two quarters. C_B takes the outer sites and the spare sites (a dash,
+# drawn as a dummy) the inner ones, because every unit that a collector passes over on its way out
+# adds about 5 fF to its net.
 set group_map {
     {b_p b_p hf_p h_p h_p h_p - - - - h_n h_n h_n hf_n b_n b_n}
     {b_n b_n bf_n h_n h_n h_n - - - - h_p h_p h_p bf_p b_p b_p}
@@ -142,9 +144,9 @@ proc site_y {row} {global pitch_y rows; expr {($rows - $row - 0.5) * $pitch_y}}
 
 # Switch row
 # Per rotating capacitor a slice of four switches under its strip, each with its phase lines above
-# and its source lines below. Lines run on met3, jumpers on met2. Each pair of source lines has a
-# vss shield above and below it, so the phase lines of its own stage and of the next couple into
-# side p and side n alike.
+# and its source lines below. Lines run on met3, jumpers on met2. Phase lines end at the last
+# switch. Each pair of source lines runs the whole width between a vss shield above and one below,
+# so the phase lines of its own stage and of the next couple into side p and side n alike.
 set stages {
     {s 2 {sa0 sa1 sa2 sa3 sb0 sb1 sb2 sb3} {h_p h_n}}
     {t 1 {share0 share1} {b_p b_n}}
@@ -281,7 +283,6 @@ for {set stage 0} {$stage < 4} {incr stage} {
     set ring [expr {$device_y($stage) - $half - 0.87}]
     rect li [expr {$vss_left - 0.3}] [expr {$ring - 0.1}] [expr {$vss_right + 0.3}] [expr {$ring + 0.27}]
     rect m1 [expr {$vss_left - 0.3}] [expr {$ring - 0.1}] [expr {$vss_right + 0.3}] [expr {$ring + 0.24}]
-    set rail_y($stage) [expr {$ring + 0.07}]
 }
 foreach strap [list $vss_left $vss_right] {
     rect m1 [expr {$strap - 0.3}] [expr {$switch_bottom + 0.5}] [expr {$strap + 0.3}] [expr {$switch_top - 0.5}]
