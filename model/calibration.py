@@ -1,6 +1,8 @@
 """Offset before and after trim and calibration time of the model, calibrated by the RTL."""
 
+import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -12,6 +14,9 @@ from model.simulate import F_LO, read_params, report
 
 ADDED_OFFSET = 10e-3
 CODES = 64
+BITS = 6
+VOTES = 3
+TONE_IF = 0.5e6
 
 
 class Calibration:
@@ -50,8 +55,8 @@ def read_calibration(path):
             raise MeasureError(f"{path}:{number}: cannot read '{line}'") from None
     if t_en is None or final is None or len(rows) < 2:
         raise MeasureError(f"{path} is incomplete (no en, final line or trace)")
-    if len(strobes) != 6:
-        raise MeasureError(f"{path} has {len(strobes)} strobes where the search makes 6")
+    if len(strobes) != BITS * VOTES:
+        raise MeasureError(f"{path} has {len(strobes)} strobes where the search makes {BITS * VOTES}")
     table = np.array(rows)
     if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
         raise MeasureError(f"{path} holds a non-finite value or an unordered time")
@@ -122,20 +127,101 @@ def run_search(params, work, name, extra_offset):
     adjusted["os_out_p_v"] = params["os_out_p_v"] + extra_offset
     params_file = Path(work) / f"params_{name}.txt"
     simulate.write_params(params_file, adjusted)
+    return run_calibration(params_file, work, name), run_sweep(params_file, work, name)
 
-    calibration_vvp = Path(work) / "tb_calibration.vvp"
-    sweep_vvp = Path(work) / "tb_sweep.vvp"
+
+def run_calibration(params_file, work, name, tone=None):
+    """tb_calibration on a parameter file; tone is (differential amplitude in V, IF in Hz, phase in rad)."""
     trace = Path(work) / f"calibration_{name}.txt"
+    plusargs = [f"+params={params_file}", f"+trace={trace}"]
+    if tone is not None:
+        amplitude, f_if, phase = tone
+        plusargs += [f"+tone_amplitude={amplitude:.9g}", f"+tone_if={f_if:.9g}", f"+tone_phase={phase:.9g}"]
+    simulate.simulate(Path(work) / "tb_calibration.vvp", work, plusargs)
+    return read_calibration(trace)
+
+
+def run_sweep(params_file, work, name):
     sweep = Path(work) / f"sweep_{name}.txt"
-    simulate.simulate(calibration_vvp, work, [f"+params={params_file}", f"+trace={trace}"])
-    simulate.simulate(sweep_vvp, work, [f"+params={params_file}", f"+trace={sweep}"])
-    return read_calibration(trace), read_sweep(sweep)
+    simulate.simulate(Path(work) / "tb_sweep.vvp", work, [f"+params={params_file}", f"+trace={sweep}"])
+    return read_sweep(sweep)
+
+
+def amplitude_list(text):
+    """Tone amplitudes in mV, as --tone-mv takes them: numbers with commas between them."""
+    try:
+        values = [float(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of amplitudes in mV") from None
+    if any(not math.isfinite(value) or value < 0 for value in values):
+        raise argparse.ArgumentTypeError(f"'{text}' holds an amplitude that is negative or not finite")
+    names = [tone_name(value) for value in values]
+    if len(set(names)) != len(names):
+        raise argparse.ArgumentTypeError(f"'{text}' names an amplitude twice")
+    return values
+
+
+def tone_name(amplitude_mv):
+    return f"{amplitude_mv:.4g}".replace(".", "p")
+
+
+def tone_phase(seed):
+    """Starting phase of the tone in a mismatch sample, fixed by the sample's seed."""
+    return float(np.random.default_rng(seed).uniform(0.0, 2.0 * math.pi))
+
+
+def held_offsets(params, work, amplitudes, f_if, phase):
+    """Final code and held output for each tone amplitude (V), the tone passing the mute while muted.
+
+    Once the mixer is unmuted the tone reaches the output at full gain, so the held offset is
+    read from the sweep at the final code rather than from the end of the record."""
+    params_file = Path(work) / "params_tone.txt"
+    simulate.write_params(params_file, params)
+    sweep = run_sweep(params_file, work, "tone")
+    results = []
+    for amplitude in amplitudes:
+        record = run_calibration(params_file, work, f"tone_{tone_name(1e3 * amplitude)}", (amplitude, f_if, phase))
+        if not record.cal_done:
+            raise MeasureError(f"cal_done never rose with a tone of {1e3 * amplitude:g} mV")
+        results.append((record.trim, sweep[record.trim]))
+    return results
+
+
+def tone_figures(params, work, amplitudes_mv, f_if, seed):
+    phase = tone_phase(seed)
+    report("tone_phase_deg", math.degrees(phase))
+    results = held_offsets(params, work, [1e-3 * value for value in amplitudes_mv], f_if, phase)
+    for amplitude, (code, held) in zip(amplitudes_mv, results):
+        report(f"tone_{tone_name(amplitude)}mv_code", code)
+        report(f"tone_{tone_name(amplitude)}mv_offset_mv", 1e3 * abs(held))
+
+
+def sample_seed(text):
+    """The mismatch seed that signoff sets, empty for the plain run, which takes 0."""
+    try:
+        seed = int(text) if text.strip() else 0
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_SEED '{text}' is not a whole number") from None
+    if seed < 0:
+        raise MeasureError(f"SIGNOFF_SEED {seed} is negative")
+    return seed
 
 
 def main(argv=None):
-    args = simulate.bench_parser(__doc__).parse_args(argv)
+    parser = simulate.bench_parser(__doc__)
+    parser.add_argument("--tone-mv", type=amplitude_list,
+                        help="in place of the usual figures, the held offset with an in-band tone of each of "
+                             "these differential amplitudes at the pins (mV, commas between them)")
+    parser.add_argument("--tone-if", type=float, default=TONE_IF, help="the tone's offset from f_LO (Hz)")
+    args = parser.parse_args(argv)
+    if not 0 < args.tone_if < F_LO / 16:
+        parser.error(f"--tone-if {args.tone_if:g} Hz is not between 0 and f_LO/16")
     work, params = simulate.prepare(args)
     compile_benches(work)
+
+    if args.tone_mv is not None:
+        tone_figures(params, work, args.tone_mv, args.tone_if, sample_seed(os.environ.get("SIGNOFF_SEED", "")))
+        return
 
     # Offsets before and after trim, as the sample draws them
     plain, plain_sweep = run_search(params, work, "plain", 0.0)

@@ -5,27 +5,63 @@ module tb_calibration;
 
     import model_params::lookup;
 
+    localparam real PI = 3.141592653589793;
     localparam real T_EN = 200.3;
     localparam real RECORD = 7000.0;
+    localparam int TONE_STEPS = 32;
 
     real t_lo;
-    real quiet = 0.0;
     logic lo = 1'b0;
     logic clk_ctl = 1'b0;
     logic en = 1'b0;
 
-    // LO, and clk_ctl rising at the start of every frame of 32 LO cycles
+    // Optional in-band tone at the pins, differential amplitude in V
+    real tone_amplitude = 0.0;
+    real tone_if = 0.0;
+    real tone_phase = 0.0;
+    real rf_p = 0.0;
+    real rf_n = 0.0;
+
+    initial begin
+        if ($value$plusargs("tone_amplitude=%f", tone_amplitude)) begin
+            if (!$value$plusargs("tone_if=%f", tone_if) || !$value$plusargs("tone_phase=%f", tone_phase))
+                $fatal(1, "tb_calibration: a tone needs +tone_if=HZ and +tone_phase=RAD");
+            if (tone_amplitude < 0.0 || tone_if <= 0.0)
+                $fatal(1, "tb_calibration: tone amplitude %g V at %g Hz", tone_amplitude, tone_if);
+        end
+    end
+
+    // LO, and clk_ctl rising at the start of every frame of 32 LO cycles. With a tone each LO
+    // cycle is cut into TONE_STEPS intervals that take the tone at their midpoints, so the
+    // model integrates it by the midpoint rule; without one the LO cycle is two halves.
     int unsigned lo_count = 0;
 
     initial begin
+        int steps;
+        real f_rf;
+        real t_mid;
+
+        #0;
         t_lo = 1.0e9 / lookup("f_lo_hz");
-        forever begin
-            #(t_lo / 2.0) lo = 1'b1;
-            if (lo_count % 32 == 0) clk_ctl = 1'b1;
-            if (lo_count % 32 == 16) clk_ctl = 1'b0;
-            lo_count++;
-            #(t_lo / 2.0) lo = 1'b0;
-        end
+        f_rf = lookup("f_lo_hz") + tone_if;
+        steps = tone_amplitude > 0.0 ? TONE_STEPS : 2;
+        #(t_lo / 2.0);
+        forever
+            for (int k = 0; k < steps; k++) begin
+                if (k == 0) begin
+                    lo = 1'b1;
+                    if (lo_count % 32 == 0) clk_ctl = 1'b1;
+                    if (lo_count % 32 == 16) clk_ctl = 1'b0;
+                    lo_count++;
+                end
+                if (k == steps / 2) lo = 1'b0;
+                if (steps == TONE_STEPS) begin
+                    t_mid = ($realtime + 0.5 * t_lo / steps) * 1.0e-9;
+                    rf_p = 0.5 * tone_amplitude * $sin(2.0 * PI * f_rf * t_mid + tone_phase);
+                    rf_n = -rf_p;
+                end
+                #(t_lo / steps);
+            end
     end
 
     // Chain under calibration
@@ -47,7 +83,7 @@ module tb_calibration;
 
     seltap_model chain (
         .lo(lo), .en(en), .mute(mute), .half(half), .strobe(strobe), .code(code),
-        .rf_p(quiet), .rf_n(quiet), .if_p(if_p), .if_n(if_n), .dec(dec)
+        .rf_p(rf_p), .rf_n(rf_n), .if_p(if_p), .if_n(if_n), .dec(dec)
     );
 
     // Records: the output once a slot and at each strobe
