@@ -171,3 +171,27 @@ model_curves: deps layout
 plots: deps
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plots.py
+
+# the model's calibration with an in-band tone at the pins, at ss_hot over 20 mismatch samples
+# (design review R21), recorded in runs/calibration_tone.md. The tone list is in mV at the pins;
+# the chain's in-band compression level joins it, given as source power in dBm and referred to
+# the pins by TONE_PIN_RATIO as in runs/linearity.md.
+TONE_MV = 0,20,43,86,130,170,220
+TONE_COMPRESSION_DBM = -40.6
+TONE_PIN_RATIO = 0.924
+TONE_IF = 0.5e6
+TONE_CORNER = ss_hot
+TONE_SAMPLES = 20
+TONE_LEVELS = --mv $(TONE_MV) --compression-dbm $(TONE_COMPRESSION_DBM) --pin-ratio $(TONE_PIN_RATIO)
+.PHONY: calibration_tone
+calibration_tone: deps layout
+	mkdir -p build && amplitudes=$$($(PYTHON) tools/calibration_tone.py amplitudes $(TONE_LEVELS)) && \
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "calibration_tone"\ncommand = "python3 -m model.calibration --tone-mv %s --tone-if %s"\ncell = $(MODEL_CELLS)\nminutes = 30\n' \
+		"$$amplitudes" "$(TONE_IF)"; } > build/calibration_tone.toml
+	/usr/bin/time -f "%U %S" -o build/calibration_tone.cpu signoff sim build/calibration_tone.toml calibration_tone \
+		--corner $(TONE_CORNER) --samples $(TONE_SAMPLES) -j 2 --out build/signoff/calibration_tone \
+		> build/calibration_tone.log 2>&1 || { cat build/calibration_tone.log; exit 1; }
+	$(PYTHON) tools/calibration_tone.py report $(TONE_LEVELS) --dir build/signoff/calibration_tone/spec/calibration_tone \
+		--corner $(TONE_CORNER) --samples $(TONE_SAMPLES) --tone-if $(TONE_IF) --cpu build/calibration_tone.cpu \
+		--commit $$(git rev-parse --short HEAD) --out runs/calibration_tone.md
+	cat runs/calibration_tone.md
