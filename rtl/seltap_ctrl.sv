@@ -1,8 +1,8 @@
 // Offset calibration sequencer of the Seltap mixer, clocked by clk_ctl (LO/32).
-// mute is high from the rise of en until the code is held, and the SoC switches its LNA off
-// with it. Meanwhile restart is pulsed and a 6-bit successive approximation runs on the trim
-// DAC code, MSB first, each bit decided by the majority of three strobes of the comparator.
-// The code is then held on code and trim until en falls, which resets the sequencer at once.
+// A rising edge on en mutes the RF input, pulses restart and then runs a 6-bit successive
+// approximation on the trim DAC code, MSB first, from the comparator decision dec.
+// When the search ends the mixer is unmuted and the code is held on code and trim until
+// en falls, which powers the sequencer down and resets it asynchronously.
 module seltap_ctrl (
     input  logic       clk_ctl,
     input  logic       en,
@@ -18,14 +18,13 @@ module seltap_ctrl (
 
     // Sign convention: a higher code raises if_p - if_n (the DAC's + side takes the code, its
     // - side the complement), and the half unit lowers if_p - if_n by half an LSB while it is on.
-    // Each trial sets its bit and clears it again when most of its three decisions are 1
-    // (output above zero), so with the half unit on the search ends on the code whose output
-    // without the half unit is within half an LSB of zero.
+    // Each trial sets its bit and clears it again when dec = 1 (output above zero), so with the
+    // half unit on the search ends on the code whose output without the half unit is within
+    // half an LSB of zero.
 
     localparam logic [4:0] RESTART_LAST = 5'd15;
     localparam logic [4:0] SETTLE_LAST = 5'd15;
-    localparam logic [4:0] STEP_LAST = 5'd19;
-    localparam logic [4:0] STROBE_GAP = 5'd2;
+    localparam logic [4:0] STEP_LAST = 5'd15;
     localparam logic [5:0] MID_CODE = 6'b100000;
 
     typedef enum logic [1:0] {
@@ -56,18 +55,6 @@ module seltap_ctrl (
     logic half_q;
     logic strobe_q;
     logic done_q;
-    logic [1:0] votes;
-
-    // Strobes of a step, the last one STEP_LAST + 1 cycles after the code changes
-    logic strobe_next;
-
-    assign strobe_next = timer == STEP_LAST - 2 * STROBE_GAP || timer == STEP_LAST - STROBE_GAP
-                         || timer == STEP_LAST;
-
-    // Majority of the two earlier decisions and the one being taken
-    logic above;
-
-    assign above = (votes[0] & votes[1]) | (votes[0] & dec) | (votes[1] & dec);
 
     // Trial update
     logic [5:0] bit_mask;
@@ -76,11 +63,11 @@ module seltap_ctrl (
 
     always_comb begin
         bit_mask = 6'b000001 << bit_index;
-        decided = above ? (code_q & ~bit_mask) : code_q;
+        decided = dec ? (code_q & ~bit_mask) : code_q;
         next_trial = decided | (bit_mask >> 1);
     end
 
-    // Each decision is taken on the edge that ends its strobe, so the comparator has a whole
+    // The decision is taken on the edge that ends the strobe, so the comparator has a whole
     // clk_ctl period to resolve and dec is already held by its SR latch when it is sampled.
     always_ff @(posedge clk_ctl or negedge ready)
         if (!ready) begin
@@ -94,7 +81,6 @@ module seltap_ctrl (
             half_q <= 1'b1;
             strobe_q <= 1'b0;
             done_q <= 1'b0;
-            votes <= 2'b00;
         end else begin
             case (state)
                 CLEAR:
@@ -115,16 +101,8 @@ module seltap_ctrl (
                     end
 
                 SEARCH:
-                    if (!strobe_q) begin
-                        strobe_q <= strobe_next;
-                        timer <= timer + 5'd1;
-                    end else if (timer != STEP_LAST + 5'd1) begin
+                    if (strobe_q) begin
                         strobe_q <= 1'b0;
-                        votes <= {votes[0], dec};
-                        timer <= timer + 5'd1;
-                    end else begin
-                        strobe_q <= 1'b0;
-                        votes <= 2'b00;
                         timer <= 5'd0;
                         if (bit_index == 3'd0) begin
                             state <= HOLD;
@@ -137,6 +115,9 @@ module seltap_ctrl (
                             bit_index <= bit_index - 3'd1;
                             code_q <= next_trial;
                         end
+                    end else begin
+                        if (timer == STEP_LAST) strobe_q <= 1'b1;
+                        timer <= timer + 5'd1;
                     end
 
                 HOLD: ;
@@ -144,8 +125,7 @@ module seltap_ctrl (
         end
 
     // Restart and half are gated by the synchroniser so that they start exactly at its output
-    // and stay low while the sequencer is powered down. mute comes straight from its flop,
-    // which the reset holds high, so it has no glitch on its way to the SoC's LNA.
+    // and stay low while the sequencer is powered down.
     assign mute = mute_q;
     assign restart = restart_q & ready;
     assign half = half_q & ready;

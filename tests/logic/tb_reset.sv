@@ -69,7 +69,7 @@ module tb_reset;
 
         for (int burst = 0; burst < BURSTS; burst++) begin
             low_cycles = $dist_uniform(seed, 1, 4);
-            high_cycles = (burst % 4 == 0) ? 180 : $dist_uniform(seed, 0, 175);
+            high_cycles = (burst % 4 == 0) ? 160 : $dist_uniform(seed, 0, 150);
 
             repeat (low_cycles) @(posedge clk_ctl);
             offset = $dist_uniform(seed, 5, 340) * 0.1;

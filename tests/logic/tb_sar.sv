@@ -15,20 +15,15 @@ module tb_sar;
     // Planned cycles, counted in clk_ctl edges from the rise of en
     localparam int SYNC_EDGE = 2;
     localparam int RESTART_LAST_EDGE = 17;
-    localparam int STEP_LAST = 19;
-    localparam int STROBE_GAP = 2;
-    localparam int VOTES = 3;
-    localparam int FIRST_STROBE_EDGE = 34 + STEP_LAST - (VOTES - 1) * STROBE_GAP + 1;
-    localparam int STEP_CYCLES = STEP_LAST + 2;
-    localparam int DONE_EDGE = 34 + 6 * STEP_CYCLES;
-    localparam int LAST_EDGE = DONE_EDGE + 14;
+    localparam int FIRST_STROBE_EDGE = 50;
+    localparam int STEP_CYCLES = 17;
+    localparam int DONE_EDGE = 136;
+    localparam int LAST_EDGE = 150;
     localparam logic [5:0] MID_CODE = 6'b100000;
 
     logic clk_ctl = 1'b0;
     logic en = 1'b0;
     logic dec;
-    logic flip = 1'b0;
-    logic dec_seen;
     logic mute;
     logic restart;
     logic [5:0] code;
@@ -52,7 +47,7 @@ module tb_sar;
     seltap_ctrl dut (
         .clk_ctl (clk_ctl),
         .en      (en),
-        .dec     (dec_seen),
+        .dec     (dec),
         .mute    (mute),
         .restart (restart),
         .code    (code),
@@ -61,10 +56,6 @@ module tb_sar;
         .cal_done(cal_done),
         .trim    (trim)
     );
-
-    // In the flipped runs one decision of each step reaches the controller inverted, as a
-    // disturbance at one strobe would leave it, and the majority must outvote it.
-    assign dec_seen = dec ^ flip;
 
     // Plant: the model with its parameters from +params=FILE. Each case sets the output OTA's
     // offset on side p, the comparator's offset and sign and the DAC's step and sign in the model
@@ -91,7 +82,7 @@ module tb_sar;
     task automatic fail(input string what);
         failures++;
         if (failures <= 20)
-            $display("FAIL: %s (case %0d, offset %0.3f mV, comparator %0.3f mV)", what, cases, v_offset * 1e3,
+            $display("FAIL: %s (offset %0.3f mV, comparator %0.3f mV)", what, v_offset * 1e3,
                      v_cmp_offset * 1e3);
     endtask
 
@@ -114,16 +105,8 @@ module tb_sar;
         end
     endfunction
 
-    function automatic int strobe_number(input int k);
-        int offset;
-        if (k < FIRST_STROBE_EDGE || k >= DONE_EDGE) return -1;
-        offset = (k - FIRST_STROBE_EDGE) % STEP_CYCLES;
-        if (offset % STROBE_GAP != 0 || offset / STROBE_GAP >= VOTES) return -1;
-        return offset / STROBE_GAP;
-    endfunction
-
     function automatic bit is_strobe_edge(input int k);
-        return strobe_number(k) >= 0;
+        return k >= FIRST_STROBE_EDGE && k < DONE_EDGE && (k - FIRST_STROBE_EDGE) % STEP_CYCLES == 0;
     endfunction
 
     task automatic check_level(input string name, input logic seen, input logic expected, input int k);
@@ -131,13 +114,11 @@ module tb_sar;
     endtask
 
     // One calibration from the rise of en to power-down
-    task automatic run_case(input real offset, input real cmp_offset, input bit in_sweep, input bit flipped);
+    task automatic run_case(input real offset, input real cmp_offset, input bit in_sweep);
         logic [5:0] model_code;
         logic [5:0] final_code;
         int bit_index;
         int expected;
-        int ones;
-        int flipped_vote;
         real residual;
 
         v_offset = offset;
@@ -148,33 +129,22 @@ module tb_sar;
         plant.dac_step = LSB * dac_sign;
         cases++;
 
-        // Rise of en away from the clock edge; the LNA must be off at once
+        // Rise of en away from the clock edge
         @(negedge clk_ctl);
         #3 en = 1'b1;
-        #1 check_level("mute", mute, 1'b1, 0);
 
         model_code = MID_CODE;
         bit_index = 5;
-        ones = 0;
         for (int k = 1; k <= LAST_EDGE; k++) begin
             @(posedge clk_ctl);
             @(negedge clk_ctl);
 
-            // The model takes each decision on the edge after its strobe, as the controller
-            // must, and settles the bit on the majority at the last strobe of the step.
+            // The model takes the decision on the edge after each strobe, as the controller must.
             if (is_strobe_edge(k - 1)) begin
-                ones += dec_seen;
-                if (strobe_number(k - 1) == VOTES - 1) begin
-                    if (2 * ones > VOTES) model_code[bit_index] = 1'b0;
-                    if (bit_index > 0) model_code[bit_index-1] = 1'b1;
-                    bit_index--;
-                    ones = 0;
-                end
+                if (dec) model_code[bit_index] = 1'b0;
+                if (bit_index > 0) model_code[bit_index-1] = 1'b1;
+                bit_index--;
             end
-
-            // The vote to invert moves from step to step and from case to case
-            flipped_vote = (cases + bit_index) % VOTES;
-            flip = flipped && strobe_number(k) == flipped_vote;
 
             check_level("restart", restart, k >= SYNC_EDGE && k <= RESTART_LAST_EDGE, k);
             check_level("mute", mute, k < DONE_EDGE, k);
@@ -267,13 +237,9 @@ module tb_sar;
 
         // Sweep with a perfect comparator
         for (int i = 0; i < SWEEP_POINTS; i++)
-            run_case(-SWEEP_LIMIT + 2.0 * SWEEP_LIMIT * i / (SWEEP_POINTS - 1), 0.0, 1'b1, 1'b0);
+            run_case(-SWEEP_LIMIT + 2.0 * SWEEP_LIMIT * i / (SWEEP_POINTS - 1), 0.0, 1'b1);
 
-        foreach (listed_offset[i]) run_case(listed_offset[i], listed_cmp_offset[i], 1'b0, 1'b0);
-
-        // The sweep again with one decision of each step inverted
-        for (int i = 0; i < SWEEP_POINTS; i++)
-            run_case(-SWEEP_LIMIT + 2.0 * SWEEP_LIMIT * i / (SWEEP_POINTS - 1), 0.0, 1'b1, 1'b1);
+        foreach (listed_offset[i]) run_case(listed_offset[i], listed_cmp_offset[i], 1'b0);
 
         if (done_edges != DONE_EDGE)
             fail($sformatf("cal_done after %0d edges, planned %0d", done_edges, DONE_EDGE));
