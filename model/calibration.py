@@ -15,7 +15,6 @@ from model.simulate import F_LO, read_params, report
 ADDED_OFFSET = 10e-3
 CODES = 64
 BITS = 6
-VOTES = 3
 TONE_IF = 0.5e6
 
 
@@ -55,8 +54,8 @@ def read_calibration(path):
             raise MeasureError(f"{path}:{number}: cannot read '{line}'") from None
     if t_en is None or final is None or len(rows) < 2:
         raise MeasureError(f"{path} is incomplete (no en, final line or trace)")
-    if len(strobes) != BITS * VOTES:
-        raise MeasureError(f"{path} has {len(strobes)} strobes where the search makes {BITS * VOTES}")
+    if len(strobes) != BITS:
+        raise MeasureError(f"{path} has {len(strobes)} strobes where the search makes {BITS}")
     table = np.array(rows)
     if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
         raise MeasureError(f"{path} holds a non-finite value or an unordered time")

@@ -53,7 +53,7 @@ def test_output_that_never_settles_fails():
         calibration.settle_time(record, 0.4e-3)
 
 
-@pytest.mark.parametrize("name", ["calibration_missing_strobe.txt", "calibration_garbled.txt", "missing.txt"])
+@pytest.mark.parametrize("name", ["calibration_five_strobes.txt", "calibration_garbled.txt", "missing.txt"])
 def test_bad_calibration_record_fails(name):
     with pytest.raises(MeasureError):
         calibration.read_calibration(CASES / name)
@@ -106,7 +106,7 @@ def tone_at_output(params, work, amplitude, phase):
     simulate.write_params(params_file, params)
     quiet = calibration.run_calibration(params_file, work, "quiet")
     loud = calibration.run_calibration(params_file, work, "loud", (amplitude, TONE_IF, phase))
-    window = (quiet.time > quiet.t_en + 0.8e-6) & (quiet.time < quiet.strobes[2][0])
+    window = (quiet.time > quiet.t_en + 0.8e-6) & (quiet.time < quiet.strobes[0][0])
     time = quiet.time[window]
     difference = np.interp(time, loud.time, loud.output) - quiet.output[window]
     omega = 2 * np.pi * TONE_IF * time

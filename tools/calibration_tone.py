@@ -151,7 +151,7 @@ def report(args):
         "The model's calibration bench (model/calibration.py with --tone-mv) adds a differential tone at "
         f"f_LO + {args.tone_if / 1e6:g} MHz at the pins of the model, which the model scales by the mute ratio "
         "of its own TA block run while mute is high. Each mismatch sample starts the tone at a phase drawn "
-        "from its seed, and the state machine's RTL decides each step by the majority of three strobes. "
+        "from its seed, and the state machine's RTL decides each step by one strobe, as in the product. "
         "Once the mixer is unmuted the tone passes at full gain, so the held offset is read from the sweep of "
         "every code at the final code, without the tone.",
         "",
