@@ -13,8 +13,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 # devices that must stay saturated; switches and the comparator's latch are left out
 SATURATED = [
     "ta_mp", "ta_mn", "ta_mpc", "ta_mnc",
-    "bias_mn0", "bias_mn1", "bias_mp0", "bias_mn2", "bias_mpt", "bias_mptc", "bias_mpc1", "bias_mnc1",
-    "bias_mpcm", "bias_mpst",
+    "bias_mn0", "bias_mn1", "bias_mp0", "bias_mn2", "bias_mpt", "bias_mptc", "bias_mntc", "bias_mnt",
+    "bias_mns", "bias_mnsc", "bias_mpa", "bias_mpc1", "bias_mnc1", "bias_mpcm", "bias_mpst",
     "ota_ref_p", "ota_ref_n", "ota_sink", "ota_diode", "ota_tail", "ota_inp", "ota_inn",
     "ota_load_d", "ota_load", "ota_drive", "ota_source",
 ]

@@ -91,3 +91,15 @@ The replica part's reference source was first written as `rp_ib`, which ngspice 
 
 ## OTA at 60 uA: nulling resistor
 With the second stage cut from 100 to 60 uA the output OTA kept 61.9 degrees at ff_hot (bench stability). The nulling resistor went from l = 5 to 7 um, 2.9 to 3.8 kohm at tt (69 degrees at ff_hot). At 5.2 kohm the zero sat low enough to raise the crossover at ss_cold to 90 MHz and the margin fell to 55 degrees.
+
+## Core: phase lines coupled into side n
+In the drawn core each n bus ran 1.35 um from the next stage's first phase line, and the phase lines ran on past the switches to the right edge. share0 coupled 1.55 fF into h_p and 6.10 fF into h_n, and at zero input the extracted core's b_p - b_n had a mean of -0.69 mV at tt, with 3.3 mV steps at the frame rate (core bench, zero-input run). Each bus pair now runs the whole width between vss shields on m3, and the phase lines end at the last switch. The mean is under 1 uV at tt, ss_cold and ff_hot (row zero_input_mean).
+
+## Core: rotating strips over other rotating units
+A met5 strip that passes over another unit's top plate couples 3 to 7 fF into it, so the rotating nodes carried 52 to 57 fF of wiring and the four slots differed by 4.5 fF (`signoff extract signoff/core.toml core`). The rotating units now sit in one row directly above the switches, which gives every node 41.5 to 41.8 fF. Collectors of C_H and C_B still cross each other's units, and the full-width shielded buses add to them, so h_p carries 298 fF of wiring where it had 213 fF.
+
+## Core: DRC of the new ties
+A via2 into the bottom-plate sheet must stay 0.1 um from capm, and the dummies' capm starts 0.8 um above the sheet's edge, so the vias sit at y = 0.2 to 0.56 um. li pads for the tie contacts beside a guard ring left 0.125 um notches (li.3); the shared li strip is widened instead.
+
+## Calibration: a majority of three strobes did not help against a tone
+Each SAR step was decided by the majority of three strobes to ride out an in-band tone that leaks through the mute. Inside the 17-cycle step the two early strobes (12 and 14 cycles after the code change) saw a 10 mV trial step settled only to about 1.6%, outvoted the settled third, and the search ended one code off at +-10.24 mV (logic bench). Strobes at 16, 18 and 20 cycles passed but took calibration to 160 cycles, 5.76 us from the model against 6 us. With a 0.5 MHz tone the three strobes, 71 ns apart, see almost the same tone and vote as one: at ss_hot over 20 samples the held offset was 4.59 mV for a 130 mV tone at the pins, where one strobe gave 3.58 mV (`make calibration_tone`, model). The majority was taken out again. The mute is an output of the IP so that the SoC switches its LNA off during calibration, and the mute's own attenuation was raised.
