@@ -4,7 +4,7 @@
 * side p
 * Every capacitor is built from the 0.5 pF unit of C_R (15.66 um), so the ratios that set the
 * poles hold over process. Bottom plates are on vss throughout.
-* c_h = 6 units + 8.05 um = 3.15 pF. The TA's coupling capacitor, which the R_f loop holds at
+* c_h = 5 units + 13.74 um = 2.9 pF. The TA's coupling capacitor, which the R_f loop holds at
 * the IF, and the dump OTA's lag put about 1.5 pF more on h, and the wiring about 0.3 pF. With
 * them, and G_H raised by the rotating nodes' wiring, the history pole of the extracted chain
 * sits near 2 MHz.
@@ -13,9 +13,8 @@ xch1_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xch2_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xch3_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xch4_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xch5_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xchf_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05
-* c_b = 4 units + 15.47 um = 2.5 pF; with 0.2 pF of wiring it is c_h - 3 c_r of the effective
+xchf_p h_p vss sky130_fd_pr__cap_mim_m3_1 w=13.74 l=13.74
+* c_b = 4 units + 15.47 um = 2.5 pF; with 0.25 pF of wiring it is c_h - 3 c_r of the effective
 * c_h, with c_r and its wiring
 xcb0_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcb1_p b_p vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -72,8 +71,7 @@ xch1_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xch2_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xch3_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xch4_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xch5_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xchf_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=8.05 l=8.05
+xchf_n h_n vss sky130_fd_pr__cap_mim_m3_1 w=13.74 l=13.74
 xcb0_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcb1_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcb2_n b_n vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66

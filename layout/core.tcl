@@ -4,7 +4,7 @@
 # C_H and C_B are the values to change; cells/core.spice must list the same units and fractions.
 # C_H leaves room for the 1.5 pF that the TA's coupling capacitor and the dump OTA put on the
 # history node, and for its wiring here. C_B = C_H - 3 C_R with that effective C_H, less its wiring.
-set history_pf 3.15
+set history_pf 2.9
 set buffer_pf 2.5
 set rotating_pf 0.5
 set unit_side 15.66
@@ -33,12 +33,13 @@ set rotating_map {pa0 nb0 pb0 na0 na1 pb1 nb1 pa1 pa2 nb2 pb2 na2 na3 pb3 nb3 pa
 
 # C_H and C_B above the rotating row
 # The second row is the first turned about the centre, with the fractions swapped, so each side's
-# C_H and C_B have their centroid at the middle of the array. Side p holds the upper left and the
+# C_H and C_B have their centroid at the middle of the array. C_H's fifth unit leaves one row a
+# unit less its fraction, which moves that centroid by about 2 um. Side p holds the upper left and the
 # lower right, side n the other two quarters. C_B takes the outer sites and the spare sites (a dash,
 # drawn as a dummy) the inner ones, because every unit that a collector passes over on its way out
 # adds about 5 fF to its net.
 set group_map {
-    {b_p b_p hf_p h_p h_p h_p - - - - h_n h_n h_n hf_n b_n b_n}
+    {b_p b_p hf_p h_p h_p - - - - - - h_n h_n hf_n b_n b_n}
     {b_n b_n bf_n h_n h_n h_n - - - - h_p h_p h_p bf_p b_p b_p}
 }
 
