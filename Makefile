@@ -5,7 +5,7 @@ CONFIG = signoff/seltap.toml
 SUPPLY_WINDOW = --start 1e-6 --stop 2e-6
 APT_TOOLS = ngspice:ngspice iverilog:iverilog vvp:iverilog
 
-.PHONY: deps test pytest signoff conversion cosim steps floor history supply_code0 linearity
+.PHONY: deps test pytest signoff conversion cosim steps floor history supply_code0 linearity compression compression_runs
 
 # tools from Debian where the machine lacks them, Python packages from PyPI
 deps:
@@ -120,6 +120,37 @@ linearity: deps layout
 		grep -q "^ta_transfer $$corner:" build/ta_transfer_$$corner.log || { cat build/ta_transfer_$$corner.log; status=1; }; done; \
 	exit $$status
 	$(PYTHON) tools/linearity_report.py --corners $(LINEARITY_CORNERS) --out runs/linearity.md
+
+# in-band compression and blocker desense of the whole chain (design review R18), one run per
+# level at each corner, about 2 CPU-minutes each, recorded in runs/compression.md
+# Amplitudes are differential and open-circuit at the 100 ohm source. The tones are -67 (the
+# small-signal reference, which the desense runs share), -45, -42, -39 and -36 dBm. The blockers
+# beside the 0.4 mV tone are -26 to -20 dBm in 1.5 dB steps, because at tt the tone keeps its
+# gain at -26 dBm and has lost 5 dB at -23 dBm.
+COMPRESSION_CORNERS = tt ss_hot
+COMPRESSION_TONES = 0.4m 5.03m 7.10m 10.0m 14.2m
+COMPRESSION_BLOCKERS = 44.8m 53.3m 63.3m 75.3m 89.4m
+COMPRESSION_RUNS = $(foreach corner,$(COMPRESSION_CORNERS),\
+	$(foreach amplitude,$(COMPRESSION_TONES),build/compression/$(corner)/tone_$(amplitude).status)\
+	$(foreach amplitude,$(COMPRESSION_BLOCKERS),build/compression/$(corner)/blocker_$(amplitude).status))
+
+compression: deps layout
+	$(call outside_ci,compression,python3 -m measure.compression --start 0.6e-6 --stop 2.6e-6)
+	rm -rf build/compression
+	$(MAKE) -j2 compression_runs
+	$(PYTHON) tools/compression_report.py --corners $(COMPRESSION_CORNERS) \
+		--tones $(COMPRESSION_TONES) --blockers $(COMPRESSION_BLOCKERS) --out runs/compression.md
+
+compression_runs: $(COMPRESSION_RUNS)
+
+# As in make crossed, the exit status, log and CPU time sit beside the run's folder, and
+# tools/compression_report.py fails on any run that did not finish.
+build/compression/%.status:
+	mkdir -p build/compression/$*
+	run=$(notdir $*); case $$run in tone_*) at=arf=$${run#tone_};; *) at=ablocker=$${run#blocker_};; esac; \
+	/usr/bin/time -f "%U %S" -o build/compression/$*.cpu signoff sim build/compression.toml compression -j 1 \
+		--corner $(patsubst %/,%,$(dir $*)) --at $$at --out build/compression/$* > build/compression/$*.log 2>&1; \
+		echo $$? > $@
 
 # the supply bench's eight mismatch samples at trim code 000000 rather than 111111, outside CI
 supply_code0: deps layout

@@ -34,10 +34,10 @@ vfc5 code5 0 {vdd}
 
 .control
 set num_threads=1
-save v(rfp_s2) v(rfn_s2) v(rf_p) v(rf_n) v(if_p) v(if_n)
+save v(rfp_s2) v(rfn_s2) v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.h_p) v(xdut.h_n)
 tran 20p 2.6u 0 40p
 set wr_singlescale
 set wr_vecnames
-wrdata compression.txt v(rfp_s2) v(rfn_s2) v(rf_p) v(rf_n) v(if_p) v(if_n)
+wrdata compression.txt v(rfp_s2) v(rfn_s2) v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.h_p) v(xdut.h_n)
 .endc
 .end

@@ -25,6 +25,8 @@ def main(argv=None):
     parser.add_argument("--rf-n", default="v(rf_n)")
     parser.add_argument("--if-p", default="v(if_p)")
     parser.add_argument("--if-n", default="v(if_n)")
+    parser.add_argument("--h-p", default="v(xdut.h_p)")
+    parser.add_argument("--h-n", default="v(xdut.h_n)")
     args = parser.parse_args(argv)
 
     record = wrdata.read(cli.folder(args) / args.file, scale="time")
@@ -34,6 +36,8 @@ def main(argv=None):
     pin = (record[args.rf_p] - record[args.rf_n])[inside]
     output = (record[args.if_p] - record[args.if_n])[inside]
     lowest = min(np.min(record[args.if_p][inside]), np.min(record[args.if_n][inside]))
+    common = cli.time_average(time, 0.5 * (record[args.if_p] + record[args.if_n])[inside])
+    history_lowest = min(np.min(record[args.h_p][inside]), np.min(record[args.h_n][inside]))
 
     # input tones at the source and the pin, with the LO kickback as a nuisance term
     rf_wanted = args.f_lo + args.f_wanted
@@ -66,6 +70,8 @@ def main(argv=None):
     cli.report("if_amplitude_mv", 1e3 * wanted_out)
     cli.report("if_blocker_mv", 1e3 * blocker_out)
     cli.report("if_lowest_v", lowest)
+    cli.report("if_common_v", common)
+    cli.report("history_lowest_v", history_lowest)
 
 
 if __name__ == "__main__":

@@ -45,7 +45,7 @@ def write_corner(folder, tone_gain, desense_gain):
             "gain_db": gain, "tone_source_mv": 1e3 * source, "tone_pin_mv": 1e3 * TONE_RATIO * source,
             "blocker_source_mv": 0.0, "blocker_pin_mv": 0.0,
             "if_amplitude_mv": 1e3 * TONE_RATIO * source * 10 ** (gain / 20),
-            "if_blocker_mv": 0.0, "if_lowest_v": 0.2})
+            "if_blocker_mv": 0.0, "if_lowest_v": 0.2, "if_common_v": 0.31, "history_lowest_v": 0.25})
     for name in BLOCKERS:
         source = compression_report.amplitude_of(name)
         gain = GAIN_DB + 20 * math.log10(tone_gain(0.4e-3) * desense_gain(source))
@@ -53,7 +53,8 @@ def write_corner(folder, tone_gain, desense_gain):
             "gain_db": gain, "tone_source_mv": 0.4, "tone_pin_mv": 0.4 * TONE_RATIO,
             "blocker_source_mv": 1e3 * source, "blocker_pin_mv": 1e3 * BLOCKER_RATIO * source,
             "if_amplitude_mv": 0.4 * TONE_RATIO * 10 ** (gain / 20),
-            "if_blocker_mv": 1e3 * source, "if_lowest_v": 0.25})
+            "if_blocker_mv": 1e3 * source, "if_lowest_v": 0.25, "if_common_v": 0.3 - source,
+            "history_lowest_v": 0.3 - 3 * source})
     return folder
 
 

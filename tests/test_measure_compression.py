@@ -11,7 +11,7 @@ def tone(time, amplitude, freq, phase=0.0):
     return amplitude * np.cos(2 * np.pi * freq * time + phase)
 
 
-def write_case(folder, tone_mv=1.0, blocker_mv=50.0, gain=90.0, clip=None, aliases=None, low_side="p"):
+def write_case(folder, tone_mv=1.0, blocker_mv=50.0, gain=90.0, clip=None, aliases=None, low_side="p", common=0.3):
     """A tone and a blocker at the source, 0.9 of each at the pin, and the tone times gain at the IF."""
     aliases = {8.125e6: 2e-3, 36.25e6: 1e-3} if aliases is None else aliases
     time = jittered_time(2.6e-6, 100e-12)
@@ -22,18 +22,23 @@ def write_case(folder, tone_mv=1.0, blocker_mv=50.0, gain=90.0, clip=None, alias
         output += tone(time, amplitude, freq, 0.7)
     if clip is not None:
         output = np.clip(output, -clip, clip)
-    if_p, if_n = 0.3 + output / 2, 0.3 - output / 2
+    if_p, if_n = common + output / 2, common - output / 2
+    history = 0.3 + tone(time, 0.2, 20e6)
+    h_p, h_n = history, history + 0.05
     if low_side == "n":
-        if_p, if_n = 0.6 - if_n, 0.6 - if_p
+        if_p, if_n = 2 * common - if_n, 2 * common - if_p
+        h_p, h_n = h_n, h_p
     write_wrdata(folder / "compression.txt", "time", time, {
         "v(rfp_s2)": 0.9 + source / 2, "v(rfn_s2)": 0.9 - source / 2,
-        "v(rf_p)": 0.9 + pin / 2, "v(rf_n)": 0.9 - pin / 2, "v(if_p)": if_p, "v(if_n)": if_n})
+        "v(rf_p)": 0.9 + pin / 2, "v(rf_n)": 0.9 - pin / 2, "v(if_p)": if_p, "v(if_n)": if_n,
+        "v(xdut.h_p)": h_p, "v(xdut.h_n)": h_n})
     return folder
 
 
 def test_linear_gain(tmp_path, capsys):
-    figures = run_main(compression.main, ["--dir", str(write_case(tmp_path))], capsys)
+    figures = run_main(compression.main, ["--dir", str(write_case(tmp_path, common=0.12))], capsys)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(90), abs=1e-3)
+    assert figures["if_common_v"] == pytest.approx(0.12, abs=1e-4)
     assert figures["tone_source_mv"] == pytest.approx(1.0, rel=1e-4)
     assert figures["tone_pin_mv"] == pytest.approx(0.9, rel=1e-4)
     assert figures["blocker_source_mv"] == pytest.approx(50.0, rel=1e-4)
@@ -58,10 +63,12 @@ def test_clipped_output(tmp_path, capsys, low_side):
     assert fundamental == pytest.approx(0.733, abs=0.001)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(90 * fundamental), abs=0.05)
     assert figures["if_lowest_v"] == pytest.approx(0.05, abs=1e-6)
+    assert figures["if_common_v"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["history_lowest_v"] == pytest.approx(0.1, abs=1e-3)
     assert figures["blocker_source_mv"] < 1e-3
 
 
-@pytest.mark.parametrize("column", ["v(rfp_s2)", "v(if_n)"])
+@pytest.mark.parametrize("column", ["v(rfp_s2)", "v(if_n)", "v(xdut.h_n)"])
 def test_missing_column_fails(tmp_path, column):
     write_case(tmp_path)
     path = tmp_path / "compression.txt"

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (.*)$")
 NEEDED = ("gain_db", "tone_source_mv", "tone_pin_mv", "blocker_source_mv", "blocker_pin_mv",
-          "if_amplitude_mv", "if_blocker_mv", "if_lowest_v")
+          "if_amplitude_mv", "if_blocker_mv", "if_lowest_v", "if_common_v", "history_lowest_v")
 PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6}
 ONE_DB = 10 ** (-1 / 20)
 MAX_LOSS_DB = 3.0
@@ -215,23 +215,26 @@ def corner_section(corner, result):
         f"{in_band}, and {beside}. The pin/source ratio is {tone['ratio']:.3f} for the tone and "
         f"{blocker['ratio']:.3f} for the blocker.",
         "",
-        "| Tone (dBm) | Tone at the pin (mV) | IF (mV) | Gain (dB) | Change (dB) | Lowest IF side (V) | CPU time |",
-        "|---|---|---|---|---|---|---|",
+        "| Tone (dBm) | Tone at the pin (mV) | IF (mV) | Gain (dB) | Change (dB) | Lowest IF side (V) "
+        "| Lowest history node (V) | CPU time |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for (figures, cpu), level in zip(tone["runs"], tone["levels"]):
         lines.append(f"| {level:.1f} | {figures['tone_pin_mv']:.3f} | {figures['if_amplitude_mv']:.1f} | "
                      f"{figures['gain_db']:.2f} | {figures['gain_db'] - reference['gain_db']:+.2f} | "
-                     f"{figures['if_lowest_v']:.3f} | {cpu:.0f} s |")
+                     f"{figures['if_lowest_v']:.3f} | {figures['history_lowest_v']:.3f} | {cpu:.0f} s |")
     lines += [
         "",
         "| Blocker (dBm) | Blocker at the pin (mV) | Tone's gain (dB) | Change (dB) | Blocker at the IF (mV) "
-        "| Lowest IF side (V) | CPU time |",
-        "|---|---|---|---|---|---|---|",
+        "| IF common mode (V) | Lowest history node (V) | CPU time |",
+        "|---|---|---|---|---|---|---|---|",
+        f"| none | 0 | {reference['gain_db']:.2f} | +0.00 | {reference['if_blocker_mv']:.1f} | "
+        f"{reference['if_common_v']:.3f} | {reference['history_lowest_v']:.3f} | as above |",
     ]
     for (figures, cpu), level in zip(blocker["runs"], blocker["levels"]):
         lines.append(f"| {level:.1f} | {figures['blocker_pin_mv']:.1f} | {figures['gain_db']:.2f} | "
                      f"{figures['gain_db'] - reference['gain_db']:+.2f} | {figures['if_blocker_mv']:.1f} | "
-                     f"{figures['if_lowest_v']:.3f} | {cpu:.0f} s |")
+                     f"{figures['if_common_v']:.3f} | {figures['history_lowest_v']:.3f} | {cpu:.0f} s |")
     return lines + [""]
 
 
@@ -247,13 +250,13 @@ def record(corners, results):
     lines = [
         "# Compression and blocker desense of the receive chain",
         "",
-        "Two different limits set the chain's large-signal range. A tone in band reaches the IF output "
+        "Two parts of the chain can limit its large-signal range. A tone in band reaches the IF output "
         "with about 39 dB of gain, and if_p and if_n sit at V_cm = 0.3 V with an OTA whose NMOS driver "
-        "cannot pull either side below vss. Each side can therefore swing only about 0.25 V down, and the "
-        "in-band compression is set by the output rather than by the TA. "
-        "A blocker at f_LO + 20 MHz is rejected by the sampling filters before it reaches the output, "
-        "so it meets the TA's limit first and takes gain from a small wanted tone beside it (desense). "
-        "We measure both on the whole chain and state them separately.",
+        "cannot pull either side below vss, so each side can swing only about 0.25 V down. A blocker at "
+        "f_LO + 20 MHz is rejected by the sampling filters only after the mixer has put it on the history "
+        "capacitors, so it meets the TA's limit and the headroom of the mixer and history nodes, which also "
+        "sit at V_cm, before it reaches the output. A small tone beside it then loses gain (desense). We "
+        "measure both on the whole chain and state them separately.",
         "",
         "## Bench and method",
         "",
@@ -272,6 +275,10 @@ def record(corners, results):
         "between the two levels around it, with the gain's linear ratio taken as a straight line in input "
         "power. That is exact for a cubic and within 0.2 dB of a hard clip at 3 dB steps. A sweep that "
         "never loses 1 dB says so, with its highest level.",
+        "",
+        "The lowest IF side shows an output reaching vss. The IF common mode and the lowest history node "
+        "show a blocker driving the history nodes below vss, which pulls the common mode of the core and the "
+        "outputs down, while the TA's own compression takes gain with neither.",
         "",
         "Levels follow the convention of `make linearity`. Pin amplitudes are differential and are taken "
         "back to the 100 ohm differential source by the pin/source ratio of the smallest run of each "
