@@ -131,7 +131,7 @@ def test_coarse_step(tmp_path, capsys):
     assert result["tone"]["dbm"] is not None
     assert result["blocker"]["dbm"] is None
     assert result["blocker"]["text"] == "below -20.0 dBm"
-    assert "loses 1 dB beside a blocker below -20.0 dBm, too coarse a step to interpolate" in text
+    assert "loses 1 dB beside a blocker below -20.0 dBm, where its gain falls too steeply to interpolate" in text
     # 6 dB lost at once between two tone levels
     result, _ = report(tmp_path / "steep", lambda amplitude: 1.0 if amplitude < 5e-3 else 0.5, cubic(140e-3))
     assert result["tone"]["text"] == f"between {dbm(4.48e-3):.1f} and {dbm(6.33e-3):.1f} dBm"

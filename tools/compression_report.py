@@ -199,7 +199,7 @@ def corner_section(corner, result):
     elif tone["text"].startswith("not"):
         in_band = f"In band the gain stays within 1 dB up to {tone['levels'][-1]:.1f} dBm"
     else:
-        in_band = f"In band the gain falls 1 dB {tone['text']}, too coarse a step to interpolate"
+        in_band = f"In band the gain falls 1 dB {tone['text']}, too steeply there to interpolate"
     if blocker["dbm"] is not None:
         beside = (f"the {small:.2g} mV tone loses 1 dB beside a blocker of {blocker['text']} "
                   f"({blocker['pin_mv']:.0f} mV at the pin)")
@@ -208,7 +208,7 @@ def corner_section(corner, result):
                   f"{blocker['levels'][-1]:.1f} dBm")
     else:
         beside = (f"the {small:.2g} mV tone loses 1 dB beside a blocker {blocker['text']}, "
-                  "too coarse a step to interpolate")
+                  "where its gain falls too steeply to interpolate")
     lines = [
         f"### {corner}",
         "",
@@ -261,7 +261,7 @@ def record(corners, results):
         "## Bench and method",
         "",
         "benches/compression.sp is the conversion deck with the tone amplitude (arf) and the blocker "
-        "amplitude (ablocker) as parameters, and each level is its own run (`signoff sim ... --at arf=4.48m`). "
+        "amplitude (ablocker) as parameters, and each level is its own run (`signoff sim ... --at arf=5.03m`). "
         "The tone is at f_LO + 0.5 MHz and the blocker at f_LO + 20 MHz, with f_LO = 900 MHz. "
         "measure/compression.py fits the tones at the source, the pin and the IF output over one 0.5 MHz "
         "period from 0.6 us to 2.6 us, as the conversion bench does, and adds the tone's second and third "
