@@ -184,11 +184,14 @@ def corner_results(folder, tones, blockers):
 # the record
 
 def commit():
+    """Last commit that changed the benches, cells or measurement."""
+    inputs = ["benches", "measure", "cells", "signoff", "layout", "Makefile"]
+
     def git(*words):
         return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    head = git("rev-parse", "--short", "HEAD")
-    changed = git("status", "--porcelain", "--", "benches", "measure", "cells", "signoff", "layout", "Makefile")
-    return head + (" with uncommitted changes to the benches or cells" if changed else "")
+    last = git("log", "-1", "--format=%h", "--", *inputs)
+    changed = git("status", "--porcelain", "--", *inputs)
+    return last + (" with uncommitted changes to the benches or cells" if changed else "")
 
 
 def corner_section(corner, result):
