@@ -125,11 +125,11 @@ linearity: deps layout
 # level at each corner, about 2 CPU-minutes each, recorded in runs/compression.md
 # Amplitudes are differential and open-circuit at the 100 ohm source. The tones are -67 (the
 # small-signal reference, which the desense runs share), -45, -42, -39 and -36 dBm. The blockers
-# beside the 0.4 mV tone are -26 to -20 dBm in 1.5 dB steps, because at tt the tone keeps its
-# gain at -26 dBm and has lost 5 dB at -23 dBm.
+# beside the 0.4 mV tone are -26 to -20 dBm in 1.5 dB steps with one more at -23.75 dBm, because
+# at tt the tone kept its gain at -26 dBm and had lost 5 dB at -23 dBm.
 COMPRESSION_CORNERS = tt ss_hot
 COMPRESSION_TONES = 0.4m 5.03m 7.10m 10.0m 14.2m
-COMPRESSION_BLOCKERS = 44.8m 53.3m 63.3m 75.3m 89.4m
+COMPRESSION_BLOCKERS = 44.8m 53.3m 58.1m 63.3m 75.3m 89.4m
 COMPRESSION_RUNS = $(foreach corner,$(COMPRESSION_CORNERS),\
 	$(foreach amplitude,$(COMPRESSION_TONES),build/compression/$(corner)/tone_$(amplitude).status)\
 	$(foreach amplitude,$(COMPRESSION_BLOCKERS),build/compression/$(corner)/blocker_$(amplitude).status))
@@ -207,7 +207,7 @@ plots: deps
 # (design review R21), recorded in runs/calibration_tone.md. The tone list is in mV at the pins;
 # the chain's in-band compression level joins it, given as source power in dBm and referred to
 # the pins by TONE_PIN_RATIO as in runs/linearity.md.
-TONE_MV = 0,20,43,86,130,170,220
+TONE_MV = 0,43,86,170,250,350,500
 TONE_COMPRESSION_DBM = -40.6
 TONE_PIN_RATIO = 0.924
 TONE_IF = 0.5e6
