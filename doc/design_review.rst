@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had only the specification and the plan, and a
 second review of the plan added three cases (C1 to C3). Every finding below was worked through
 again on the circuit as built. The design as built was reviewed once more (R11 to R17) before the
-core was drawn. Figures are from schematic simulations at tt unless a corner is
+core was drawn, and the signed-off path again (R18 to R23) before it is used twice in the
+quadrature receiver. Figures are from schematic simulations at tt unless a corner is
 named, and each names the bench that made it (``signoff sim signoff/seltap.toml BENCH``). Rows of the
 project's own configuration named in the last column are in ``signoff/seltap.toml``.
 
@@ -185,11 +186,11 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - The op bench ran in no row, and at ff_hot the TA's PMOS cascode had 17 mV and the bias
        replica's cascode was in triode.
      - Degrades the TA's current and output resistance at the fast corner.
-     - TA NMOS input w = 300 (the cascode has 59 mV at ff_hot), vcasn diode w = 0.5 (its source
-       89 mV at ss_hot). The replica's cascode cannot be saturated at every corner with its
-       gate on vss.
+     - TA NMOS input w = 300, vcasn diode w = 0.5 (its source 89 mV at ss_hot). The replica's
+       cascode could not be saturated with its drain on vbpt; R19 mends it.
      - Row ``saturation_margin`` (bench ``op``, at 1.62, 1.8 and 1.98 V at every corner, floor
-       50 mV). It stays unmet with three recorded attempts (``runs/saturation_margin.md``).
+       50 mV), met since R19; three attempts with the earlier replica are kept in
+       ``runs/saturation_margin/``.
        ``make crossed`` runs the short benches at eight crossed corners (``runs/crossed_corners.md``).
    * - R17
      - The dump OTA's bandwidth and the TA's coupling capacitor put about 1.5 pF on H beside C_H,
@@ -202,3 +203,66 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
        The model carries the dump OTA's lag and the TA's coupling capacitor seen on H (1.04 pF at
        tt, from the TA block run), and its gain at f_LO + 1 MHz is within 0.32 dB of the
        transistors at every corner (row ``model_agreement``, ``runs/model_agreement.md``).
+   * - R18
+     - The datasheet's 1 dB compression point (-10.7 dBm) came from the TA's transfer curve alone,
+       but if_p and if_n sit at V_cm = 0.3 V and can swing only about 0.25 V down, so the chain
+       clips about 30 dB lower.
+     - An SoC that plans its gain from the datasheet saturates the IF.
+     - Both limits are measured on the whole chain and stated apart in the datasheet. The
+       desense run showed that a blocker at f_LO + 20 MHz is limited by the history nodes, which
+       it drives below vss, and not by the TA.
+     - ``make compression`` (``runs/compression.md``, extracted core): a tone at f_LO + 0.5 MHz at
+       five levels and a blocker at f_LO + 20 MHz at six levels beside the 0.4 mV tone, at tt and
+       ss_hot.
+   * - R19
+     - The bias replica's cascode drain sat on vbpt, so the cascode was in triode (-541 mV at
+       ff_hot) and the TA current followed vdd (1.55 to 2.05 mA at ff_hot).
+     - Blocks ``saturation_margin``; g_m and power moved with the supply.
+     - The replica is one finger of each of the TA's four devices, with its NMOS gate on its own
+       output as the TA's is through R_f, so its PMOS cascode drain is at the TA's drain level. A
+       copy of its NMOS pair and a PMOS mirror return its current onto vbpt against the 20 uA
+       reference, and the TA (50 fingers) carries 50 times that.
+     - Rows ``saturation_margin`` (79 mV at worst, ss_cold and 1.62 V), ``ta_current`` (1020 to
+       1051 uA over the corners and supplies, bench ``op``), ``replica_stability`` (96 to 98
+       degrees, bench ``stability``) and the spec's ``startup`` (bench ``startup``, extracted
+       core). ``runs/saturation_margin.md``.
+   * - R20
+     - The TA's own PMOS cascode had 36 mV at ff_hot and 1.62 V, and the record said 59 mV.
+     - Degrades the TA's output resistance at the fast corner.
+     - PMOS cascodes at l = 0.18, whose higher threshold lifts their source, balanced against the
+       PMOS input's margin at ss_cold; NMOS cascode fingers of 1 um. The record is corrected.
+     - Row ``saturation_margin``: the TA's PMOS cascode has 88 mV at ff_hot and 1.62 V, its PMOS
+       input 101 mV at ss_cold and 1.62 V (bench ``op``).
+   * - R21
+     - With 70 dB of mute at ss_hot a strong in-band tone during calibration reaches the
+       comparator and can push the held offset over 4 mV.
+     - Degrades offset whenever the LNA passes a strong signal during calibration.
+     - The mute is an output of the IP, so that the SoC switches its LNA off with it, and the
+       mute's shunt switch is three times wider (79 dB at ss_hot). Deciding each step by a
+       majority of three strobes was tried and dropped: the strobes, 71 ns apart, see the same
+       phase of a 0.5 MHz tone, and the step grew from 17 to 21 cycles.
+     - ``make calibration_tone`` (``runs/calibration_tone.md``): the model's calibration at ss_hot
+       over 20 samples against the tone's amplitude at the pins. Row ``mute_attenuation`` (bench
+       ``transconductor``).
+   * - R22
+     - The core's phase lines coupled unequally into side p and side n (share0 1.55 fF into h_p
+       and 6.10 fF into h_n), which left -0.69 mV on b_p - b_n at zero input, moving with vdd.
+     - Degrades offset and puts a frame-rate spur on the output.
+     - Each bus pair runs the whole width between vss shields on m3, and the phase lines end at
+       the last switch.
+     - Row ``zero_input_mean`` of ``signoff/core.toml`` (at most 0.1 mV, extracted core, under
+       1 uV at three corners) and the planted fault ``core_buffer_shield``, which leaves out the
+       buffer pair's shields and fails it.
+   * - R23
+     - The n ports sat inside the core, the switch guard rings reached vss through one li strip,
+       the MIM bottom plates through one via, and the C_H units of p and n had centroids 145 um
+       apart. The rotating nodes carried 52 to 57 fF of wiring, 4.5 fF apart between slots.
+     - Degrades matching and substrate noise once other blocks sit beside the core; the wiring
+       raised G_H 12% above f_s C_R.
+     - p and n ports at mirrored edges; an m1 rail with two contacts per switch ring and vss
+       straps at both ends; the bottom-plate sheet tied by four vias at each end; C_H and C_B of
+       each side split about the centre; the rotating units in one row over the switches
+       (41.5 to 41.8 fF each). The extra wiring on H moved the chain's history pole to 1.87 MHz,
+       so C_H went from 3.15 to 2.9 pF.
+     - LVS and both rows of ``signoff/core.toml``; ``make history`` (``runs/history.md``) for the
+       chain's pole.
