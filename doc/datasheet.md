@@ -9,11 +9,11 @@ Seltap is a self-calibrating charge-domain receive mixer for the sub-GHz radio o
  rf_p -- C_in --+-- C_N -- TA+ -- C_c -- X+ --[LO ]-- H+ : C_H, bank A, bank B --share-- B+ : C_B -- OTA -- if_p
                 +-- C_G --/                 --[LOB]-- D+ <-- dump OTA (unity gain from H+)      ^ precharge
  rf_n ... side n the same                                                               DAC (code, complement, half)
- ibias -- bias: TA replica and cascode gate, OTA reference, V_cm, DAC step
- if_p, if_n -- StrongARM -- seltap_ctrl (clk_ctl) -- mute, restart, code[5:0], half, strobe, cal_done, trim[5:0]
+ ibias -- bias: TA replica loop, cascode gate, OTA reference, V_cm, DAC step
+ if_p, if_n -- StrongARM -- seltap_ctrl (clk_ctl) -- mute (also to the LNA), restart, code[5:0], half, strobe, cal_done, trim[5:0]
 ```
 
-The mixer node X of each side is switched by LO onto the history node H and by LOB onto a dump node D, which a second unity-gain OTA holds at the voltage of H. X then swings between equal voltages, so neither its capacitance nor the TA's output conductance loads H, and the gain follows g_m / (pi f_s C_R) with f_s = f_LO/8 = 112.5 MHz and C_R = 0.5 pF. The history pole (C_H = 3.15 pF with C_R, the TA's coupling capacitor seen through X, and the dump OTA's lag) and the buffer pole (C_B = 2.5 pF with four C_R at f_s/4) both sit near 2 MHz.
+The mixer node X of each side is switched by LO onto the history node H and by LOB onto a dump node D, which a second unity-gain OTA holds at the voltage of H. X then swings between equal voltages, so neither its capacitance nor the TA's output conductance loads H, and the gain follows g_m / (pi f_s C_R) with f_s = f_LO/8 = 112.5 MHz and C_R = 0.5 pF. The history pole (C_H = 2.9 pF with C_R, the TA's coupling capacitor seen through X, and the dump OTA's lag) and the buffer pole (C_B = 2.5 pF with four C_R at f_s/4) both sit near 2 MHz.
 
 ## Ports
 
@@ -28,6 +28,7 @@ The mixer node X of each side is switched by LO onto the history node H and by L
 | ibias | input | 20 uA sunk into the pin | reference current |
 | en | input | CMOS | low powers the IP down; a rising edge starts a calibration |
 | if_p, if_n | output | V_cm = 0.3 V, each into 2 pF | IF output |
+| mute | output | CMOS | high while en is low and from the rise of en until the trim code is held; the SoC switches its LNA off with it |
 | cal_done | output | CMOS | high once the trim code is held |
 | trim[5:0] | output | CMOS | trim code found by the calibration |
 
@@ -47,6 +48,8 @@ The four locked corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1
 ## Calibration
 
 When en rises, seltap_ctrl synchronises it, pulses restart across the TA's feedback resistors, mutes the RF input and sets the code to 100000 with the half unit on. The DAC precharges the idle rotating capacitors of side p with the code and those of side n with its complement and the half unit, so one code up raises if_p - if_n by one LSB (about 0.8 mV) and the half unit lowers it by half an LSB. After the chain has settled, six successive-approximation steps follow, MSB first. Each lets both poles settle for 16 cycles of clk_ctl and then strobes the comparator, and a decision of 1 (output above zero) clears the bit under trial. With the half unit on during the search, the final code leaves the output within half an LSB of zero. The mixer is then unmuted, the half unit turns off, and the code is held on trim until en falls.
+
+seltap_ctrl drives mute from a flop, so it has no glitches, and the SoC must switch its LNA off while mute is high. The mixer's own mute (a series switch and a shunt at the TA's input) attenuates an in-band tone by 79 dB at ss_hot, which keeps the held offset within 4 mV for tones up to the level given under Results even with the LNA on. Deciding each step by a majority of three strobes was tried and dropped, because strobes a few clk_ctl cycles apart see the same phase of an IF tone.
 
 | Step | Cycles of clk_ctl | Time |
 |---|---|---|
@@ -89,7 +92,7 @@ The transistor figures come from the CI run of commit 2490e9d (`.ci/run` in a fr
 
 The compression and IIP3 figures are referred to the available power of the 100 ohm differential source. They are estimates from the TA pair's transfer curve at each corner, because the model takes the switches, capacitors and OTAs after the TA as linear (`runs/linearity.md`).
 
-One row is unmet. The bias block's replica of the TA's PMOS has a cascode whose gate is on vss, and at ff_hot it sits 541 mV into triode. The margins of the TA's input device and of that cascode add up to V_SG - 2 V_DSAT of the replica, which is negative at ff_hot whatever the cascode's bias. Three recorded attempts are in `runs/saturation_margin.md`, and the row stays on the pending list with that figure. It costs the TA some accuracy of its bias current at the fast corner, and every gain, rejection and supply row is met there.
+The TA's bias comes from a replica loop in the bias block. The replica is one finger of each of the TA's four devices, with its NMOS gate on its own output as the TA's sits on its output through R_f, so every node of the replica sits at the TA's level. A copy of the replica's NMOS pair returns its current through a PMOS mirror onto vbpt against 20 uA from ibias, and the loop moves vbpt until the replica carries those 20 uA. The TA, built of 50 such fingers, then carries 1.03 mA a side, within 1020 to 1051 uA over the four corners and 1.62 to 1.98 V (`runs/saturation_margin.md`, bench op, schematic). Every device that must stay saturated keeps at least 79 mV above V_DSAT there.
 
 The whole transistor chain with the state machine in d_cosim (`make cosim`, `runs/cosim_tt.md`, schematic core) calibrated at tt to code 31, left -0.44 mV of output offset, settled within half an LSB 4.89 us after en and then converted at 39.72 dB. The model gives 4.91 us at tt for its own time.
 
@@ -103,6 +106,6 @@ The model's gain against IF was checked against the transistor chain at f_LO + 8
 
 ## Layout
 
-The sampling core is drawn by a Magic script (layout/core.tcl) from the kit's generators. The eight rotating capacitors of each side sit in a common-centroid array with the other side's, inside a ring of dummy units, and the history and buffer capacitors are built from the same 0.5 pF unit. The core is clean in the kit's KLayout rules and in Magic's and matches its schematic (signoff/core.toml).
+The sampling core is drawn by a Magic script (layout/core.tcl) from the kit's generators. The sixteen rotating capacitors of both sides sit in one row directly above their switches, with each bank symmetric about the centre, so every rotating node carries the same short strip (41.5 to 41.8 fF of wiring). C_H and C_B of each side fill two rows above, split about the centre so that a linear gradient moves both sides alike, inside a ring of dummy units, and all are built from the same 0.5 pF unit. Each bus pair (h, b, d) runs between vss shields on metal3, the phase lines end at the last switch, and the p and n ports leave at mirrored edges. The core measures 315.4 by 148.0 um (46,673 um2). It is clean in the kit's KLayout rules and in Magic's and matches its schematic (signoff/core.toml).
 
 ![Layout of the sampling core](core_layout.png)
