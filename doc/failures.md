@@ -103,3 +103,9 @@ A via2 into the bottom-plate sheet must stay 0.1 um from capm, and the dummies' 
 
 ## Calibration: a majority of three strobes did not help against a tone
 Each SAR step was decided by the majority of three strobes to ride out an in-band tone that leaks through the mute. Inside the 17-cycle step the two early strobes (12 and 14 cycles after the code change) saw a 10 mV trial step settled only to about 1.6%, outvoted the settled third, and the search ended one code off at +-10.24 mV (logic bench). Strobes at 16, 18 and 20 cycles passed but took calibration to 160 cycles, 5.76 us from the model against 6 us. With a 0.5 MHz tone the three strobes, 71 ns apart, see almost the same tone and vote as one: at ss_hot over 20 samples the held offset was 4.59 mV for a 130 mV tone at the pins, where one strobe gave 3.58 mV (`make calibration_tone`, model). The majority was taken out again. The mute is an output of the IP so that the SoC switches its LNA off during calibration, and the mute's own attenuation was raised.
+
+## Blocker desense set by the history nodes, not by the TA
+The compression runs were meant to show a TA-limited desense beside an output-limited in-band compression. At tt the 0.4 mV tone lost 1 dB beside a blocker at f_LO + 20 MHz of about -24 dBm (48 mV at the pin), where the TA is still linear (its own P1dB is about 300 mV at the pin, `make linearity`). The blocker lands on C_H at 20 MHz, far above the history pole, so the mixer and history nodes swing by hundreds of mV about V_cm = 0.3 V. At -20 dBm x_p swung from -0.42 to +0.76 V and h_p from -0.27 to +0.50 V, the history nodes' excursions below vss pulled the core's common mode down, and the IF common mode fell from 0.316 to 0.118 V (`make compression`, diagnostic run with the inner nodes saved). The datasheet states the desense as history-node limited. A higher V_cm, more C_H or common-mode control of the core would raise it. None is in this design.
+
+## In-band compression limited by the output
+The chain compresses in band about 30 dB below the TA alone, because if_p and if_n sit at V_cm = 0.3 V and the OTA's NMOS driver cannot pull either side below vss, so each swings about 0.25 V down. The datasheet's earlier compression point came from the TA's transfer curve with everything after it taken as linear. Both figures are now stated, each for what it is.

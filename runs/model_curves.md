@@ -1,13 +1,13 @@
 # Model curves: gain against IF and blocker rejection
 
-`make model_curves` runs the command bench `curves` (model/curves.py) at tt and at ss_hot, the corner of least gain, at commit 2675a1b. Each run takes the model's parameters from its own block runs (model/blocks, the core extracted, every other block on the schematic), then drives the model with a 0.4 mV differential tone at each frequency. The gain is fitted over a whole number of IF periods from 1 us, and the rejection of a blocker alone is the largest spectral line below f_LO/8 over 8 us (flat-top window) against the gain at 0.5 MHz. Every figure on this page comes from the model except the two transistor gains at f_LO + 8 MHz. The tables are runs/model_gain_if_CORNER.csv and runs/model_rejection_CORNER.csv, and the parameters of each run are runs/model_params_CORNER.txt.
+`make model_curves` runs the command bench `curves` (model/curves.py) at tt and at ss_hot, the corner of least gain, at commit 1082ce9. Each run takes the model's parameters from its own block runs (model/blocks, the core extracted, every other block on the schematic), then drives the model with a 0.4 mV differential tone at each frequency. The gain is fitted over a whole number of IF periods from 1 us, and the rejection of a blocker alone is the largest spectral line below f_LO/8 over 8 us (flat-top window) against the gain at 0.5 MHz. Every figure on this page comes from the model except the two transistor gains at f_LO + 8 MHz. The tables are runs/model_gain_if_CORNER.csv and runs/model_rejection_CORNER.csv, and the parameters of each run are runs/model_params_CORNER.txt.
 
 ## Gain against IF
 
 | IF (MHz) | 0.1 | 0.3 | 0.5 | 1 | 1.5 | 2 | 3 | 5 | 10 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (dB) | 39.94 | 39.86 | 39.79 | 38.69 | 37.01 | 35.10 | 31.20 | 24.36 | 12.09 |
-| ss_hot (dB) | 38.31 | 38.22 | 38.15 | 37.03 | 35.34 | 33.41 | 29.49 | 22.61 | 10.24 |
+| tt (dB) | 38.81 | 38.72 | 38.64 | 37.51 | 35.80 | 33.85 | 29.88 | 22.98 | 10.71 |
+| ss_hot (dB) | 37.05 | 36.96 | 36.88 | 35.72 | 33.97 | 32.00 | 28.00 | 21.08 | 8.80 |
 
 The gain is 3 dB below its low-IF value near 1.5 MHz at both corners, where the history and buffer poles, each near 2 MHz, add up.
 
@@ -17,19 +17,19 @@ The same runs convert a tone at f_LO + 8 MHz on the whole transistor chain (mode
 
 | Corner | Model | Transistors | Difference |
 |---|---|---|---|
-| tt | 16.43 dB | 15.87 dB | 0.56 dB |
-| ss_hot | 14.61 dB | 13.96 dB | 0.65 dB |
+| tt | 15.03 dB | 14.20 dB | 0.83 dB |
+| ss_hot | 13.11 dB | 12.10 dB | 1.02 dB |
 
-At 8 MHz the gain falls about 12 dB per octave, so 0.6 dB is a pole about 3.5% higher in the model than in the chain. At 1 MHz the model bench finds 0.13 to 0.32 dB over the four corners.
+At 8 MHz the gain falls about 12 dB per octave, so 0.8 to 1.0 dB is a pole about 5% higher in the model than in the chain. At 0.5 MHz the model reads 0.40 dB (tt) and 0.45 dB (ss_hot) above the conversion bench.
 
 ## Rejection against blocker offset
 
 | Offset (MHz) | 2 | 5 | 10 | 15 | 20 | 30 | 40 | 60 | 100 | 200 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt (dB) | 4.7 | 15.4 | 27.7 | 36.0 | 38.7 | 48.4 | 50.6 | 54.0 | 50.7 | 61.9 |
-| ss_hot (dB) | 4.7 | 15.5 | 27.9 | 36.3 | 38.8 | 48.3 | 50.7 | 53.9 | 50.9 | 61.9 |
+| tt (dB) | 4.8 | 15.7 | 27.9 | 36.2 | 38.9 | 48.4 | 50.8 | 54.1 | 50.8 | 62.0 |
+| ss_hot (dB) | 4.9 | 15.8 | 28.1 | 36.3 | 39.0 | 48.3 | 50.7 | 53.9 | 50.8 | 61.9 |
 
-At 20 MHz the model gives 38.7 dB at tt against 38.4 dB from the transistors (conversion bench, CI). The rejection is a ratio of two gains through the same poles, so it hardly moves with the corner.
+At 20 MHz the model gives 38.9 dB at tt against 38.9 dB from the transistors (conversion bench, CI). The rejection is a ratio of two gains through the same poles, so it hardly moves with the corner.
 
 ## Calibration trace
 
