@@ -125,11 +125,11 @@ linearity: deps layout
 # level at each corner, about 2 CPU-minutes each, recorded in runs/compression.md
 # Amplitudes are differential and open-circuit at the 100 ohm source. The tones are -67 (the
 # small-signal reference, which the desense runs share), -45, -42, -39 and -36 dBm. The blockers
-# beside the 0.4 mV tone are -26 to -20 dBm in 1.5 dB steps with one more at -23.75 dBm, because
-# at tt the tone kept its gain at -26 dBm and had lost 5 dB at -23 dBm.
+# beside the 0.4 mV tone are -30, -28, then -26 to -20 dBm in 1.5 dB steps with one more at
+# -23.75 dBm, because the tone loses its gain between -30 and -23 dBm over the corners.
 COMPRESSION_CORNERS = tt ss_hot
 COMPRESSION_TONES = 0.4m 5.03m 7.10m 10.0m 14.2m
-COMPRESSION_BLOCKERS = 44.8m 53.3m 58.1m 63.3m 75.3m 89.4m
+COMPRESSION_BLOCKERS = 28.3m 35.6m 44.8m 53.3m 58.1m 63.3m 75.3m 89.4m
 COMPRESSION_RUNS = $(foreach corner,$(COMPRESSION_CORNERS),\
 	$(foreach amplitude,$(COMPRESSION_TONES),build/compression/$(corner)/tone_$(amplitude).status)\
 	$(foreach amplitude,$(COMPRESSION_BLOCKERS),build/compression/$(corner)/blocker_$(amplitude).status))

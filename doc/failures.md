@@ -109,3 +109,6 @@ The compression runs were meant to show a TA-limited desense beside an output-li
 
 ## In-band compression limited by the output
 The chain compresses in band about 30 dB below the TA alone, because if_p and if_n sit at V_cm = 0.3 V and the OTA's NMOS driver cannot pull either side below vss, so each swings about 0.25 V down. The datasheet's earlier compression point came from the TA's transfer curve with everything after it taken as linear. Both figures are now stated, each for what it is.
+
+## Desense grew with the path's lower power
+With the earlier cells (TA at 1.46 mA, V_cm from 400 uA into 750 ohm, C_H 3.15 pF) the 0.4 mV tone still had its gain beside a -26 dBm blocker at tt. With the cells of the 5.8 mW path it lost 3.2 dB there (`make compression`). V_cm's source impedance is part of it: the same run with V_cm at 400 uA into 750 ohm lost 1.9 dB and kept the IF common mode at 0.18 V against 0.15 V (one run in a scratch copy of the cells, not kept). V_cm stays at 140 uA for the power budget, and the datasheet gives the desense of these cells.
