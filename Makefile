@@ -205,11 +205,11 @@ plots: deps
 
 # the model's calibration with an in-band tone at the pins, at ss_hot over 20 mismatch samples
 # (design review R21), recorded in runs/calibration_tone.md. The tone list is in mV at the pins;
-# the chain's in-band compression level joins it, given as source power in dBm and referred to
-# the pins by TONE_PIN_RATIO as in runs/linearity.md.
+# the chain's in-band compression level at ss_hot joins it, given as source power in dBm and referred
+# to the pins by TONE_PIN_RATIO, both from runs/compression.md.
 TONE_MV = 0,43,86,170,250,350,500
-TONE_COMPRESSION_DBM = -40.6
-TONE_PIN_RATIO = 0.924
+TONE_COMPRESSION_DBM = -37.4
+TONE_PIN_RATIO = 0.907
 TONE_IF = 0.5e6
 TONE_CORNER = ss_hot
 TONE_SAMPLES = 20

@@ -6,7 +6,7 @@ Two parts of the chain can limit its large-signal range. A tone in band reaches 
 
 benches/compression.sp is the conversion deck with the tone amplitude (arf) and the blocker amplitude (ablocker) as parameters, and each level is its own run (`signoff sim ... --at arf=5.03m`). The tone is at f_LO + 0.5 MHz and the blocker at f_LO + 20 MHz, with f_LO = 900 MHz. measure/compression.py fits the tones at the source, the pin and the IF output over one 0.5 MHz period from 0.6 us to 2.6 us, as the conversion bench does, and adds the tone's second and third harmonics to the output fit because clipping makes them. The gain is the IF amplitude over the tone's amplitude at the pin, as in the conversion gain row.
 
-The in-band sweep runs one tone at 5 levels, the smallest of them 0.4 mV (-67 dBm), which is the small-signal reference. The desense sweep keeps the 0.4 mV tone and adds the blocker at 6 levels, and its reference is the same 0.4 mV run without a blocker. Each 1 dB point is interpolated between the two levels around it, with the gain's linear ratio taken as a straight line in input power. That is exact for a cubic and within 0.2 dB of a hard clip at 3 dB steps. A sweep that never loses 1 dB says so, with its highest level.
+The in-band sweep runs one tone at 5 levels, the smallest of them 0.4 mV (-67 dBm), which is the small-signal reference. The desense sweep keeps the 0.4 mV tone and adds the blocker at 8 levels, and its reference is the same 0.4 mV run without a blocker. Each 1 dB point is interpolated between the two levels around it, with the gain's linear ratio taken as a straight line in input power. That is exact for a cubic and within 0.2 dB of a hard clip at 3 dB steps. A sweep that never loses 1 dB says so, with its highest level.
 
 The lowest IF side shows an output reaching vss. The IF common mode and the lowest history node show a blocker driving the history nodes below vss, which pulls the common mode of the core and the outputs down, while the TA's own compression takes gain with neither.
 
@@ -14,16 +14,16 @@ Levels follow the convention of `make linearity`. Pin amplitudes are differentia
 
 ## Results
 
-`make compression` at commit 449635a, on the whole chain with the drawn core extracted (capacitance only) and the other cells as schematics. The 22 runs took 52 CPU-minutes in all.
+`make compression` at commit acf3b4e, on the whole chain with the drawn core extracted (capacitance only) and the other cells as schematics. The 26 runs took 61 CPU-minutes in all.
 
 | Corner | Small-signal gain (dB) | In-band 1 dB compression | Blocker for 1 dB desense | CPU time |
 |---|---|---|---|---|
-| tt | 38.24 | -37.9 dBm | below -26.0 dBm | 27.6 min |
-| ss_hot | 36.41 | -37.4 dBm | -28.1 dBm | 23.9 min |
+| tt | 38.24 | -37.9 dBm | -28.6 dBm | 32.6 min |
+| ss_hot | 36.41 | -37.4 dBm | -27.7 dBm | 28.5 min |
 
 ### tt
 
-In band the gain falls 1 dB at -37.9 dBm (10.45 mV at the pin), and the 0.4 mV tone loses 1 dB beside a blocker below -26.0 dBm, where its gain falls too steeply to interpolate. The pin/source ratio is 0.918 for the tone and 0.912 for the blocker.
+In band the gain falls 1 dB at -37.9 dBm (10.45 mV at the pin), and the 0.4 mV tone loses 1 dB beside a blocker of -28.6 dBm (30 mV at the pin). The pin/source ratio is 0.918 for the tone and 0.911 for the blocker.
 
 | Tone (dBm) | Tone at the pin (mV) | IF (mV) | Gain (dB) | Change (dB) | Lowest IF side (V) | Lowest history node (V) | CPU time |
 |---|---|---|---|---|---|---|---|
@@ -36,6 +36,8 @@ In band the gain falls 1 dB at -37.9 dBm (10.45 mV at the pin), and the 0.4 mV t
 | Blocker (dBm) | Blocker at the pin (mV) | Tone's gain (dB) | Change (dB) | Blocker at the IF (mV) | IF common mode (V) | Lowest history node (V) | CPU time |
 |---|---|---|---|---|---|---|---|
 | none | 0 | 38.24 | +0.00 | 0.0 | 0.319 | 0.300 | as above |
+| -30.0 | 25.8 | 38.03 | -0.22 | 20.5 | 0.328 | 0.214 | 151 s |
+| -28.0 | 32.5 | 36.76 | -1.48 | 26.1 | 0.266 | 0.131 | 150 s |
 | -26.0 | 40.9 | 35.06 | -3.18 | 33.4 | 0.147 | -0.019 | 145 s |
 | -24.5 | 48.7 | 30.66 | -7.58 | 41.0 | 0.088 | -0.116 | 145 s |
 | -23.7 | 53.1 | 27.13 | -11.12 | 45.1 | 0.078 | -0.146 | 145 s |
@@ -45,7 +47,7 @@ In band the gain falls 1 dB at -37.9 dBm (10.45 mV at the pin), and the 0.4 mV t
 
 ### ss_hot
 
-In band the gain falls 1 dB at -37.4 dBm (10.89 mV at the pin), and the 0.4 mV tone loses 1 dB beside a blocker of -28.1 dBm (32 mV at the pin). The pin/source ratio is 0.907 for the tone and 0.902 for the blocker.
+In band the gain falls 1 dB at -37.4 dBm (10.89 mV at the pin), and the 0.4 mV tone loses 1 dB beside a blocker of -27.7 dBm (33 mV at the pin). The pin/source ratio is 0.907 for the tone and 0.902 for the blocker.
 
 | Tone (dBm) | Tone at the pin (mV) | IF (mV) | Gain (dB) | Change (dB) | Lowest IF side (V) | Lowest history node (V) | CPU time |
 |---|---|---|---|---|---|---|---|
@@ -58,6 +60,8 @@ In band the gain falls 1 dB at -37.4 dBm (10.89 mV at the pin), and the 0.4 mV t
 | Blocker (dBm) | Blocker at the pin (mV) | Tone's gain (dB) | Change (dB) | Blocker at the IF (mV) | IF common mode (V) | Lowest history node (V) | CPU time |
 |---|---|---|---|---|---|---|---|
 | none | 0 | 36.41 | +0.00 | 0.0 | 0.362 | 0.340 | as above |
+| -30.0 | 25.5 | 36.14 | -0.27 | 17.3 | 0.387 | 0.279 | 141 s |
+| -28.0 | 32.1 | 35.49 | -0.92 | 21.4 | 0.382 | 0.245 | 136 s |
 | -26.0 | 40.4 | 34.74 | -1.67 | 27.1 | 0.316 | 0.157 | 139 s |
 | -24.5 | 48.1 | 34.26 | -2.15 | 32.5 | 0.222 | 0.050 | 138 s |
 | -23.7 | 52.4 | 33.45 | -2.96 | 35.5 | 0.166 | -0.011 | 133 s |
