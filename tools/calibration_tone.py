@@ -178,7 +178,7 @@ def report(args):
         "",
         "## Command",
         "",
-        "    make calibration_tone TONE_COMPRESSION_DBM=-40.6",
+        "    make calibration_tone",
         "",
         "It writes build/calibration_tone.toml (signoff/seltap.toml with the calibration_tone bench) and runs "
         f"`signoff sim build/calibration_tone.toml calibration_tone --corner {args.corner} --samples "
