@@ -38,13 +38,13 @@ doc/calibration.png is the model at tt on runs/model_params_tt.txt with 10 mV ad
 | Strobe, from en | Code under trial | if_p - if_n |
 |---|---|---|
 | 1.756 us | 32 | 9.98 mV |
-| 2.360 us | 16 | -2.55 mV |
-| 2.965 us | 24 | 3.61 mV |
-| 3.569 us | 20 | 0.53 mV |
-| 4.174 us | 18 | -1.06 mV |
-| 4.778 us | 19 | -0.29 mV |
+| 2.360 us | 16 | -2.65 mV |
+| 2.965 us | 24 | 3.55 mV |
+| 3.569 us | 20 | 0.45 mV |
+| 4.174 us | 18 | -1.16 mV |
+| 4.778 us | 19 | -0.38 mV |
 
-It ends on code 19, the best code of the exhaustive sweep, with 0.13 mV left at the output (an LSB is 0.790 mV), and the output stays within half an LSB of that from 4.91 us after en.
+It ends on code 19, the best code of the exhaustive sweep, with 0.04 mV left at the output (an LSB is 0.796 mV), and the output stays within half an LSB of that from 4.91 us after en.
 
 ## Command
 
