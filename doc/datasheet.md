@@ -78,23 +78,29 @@ The transistor figures come from the CI run of commit 2490e9d (`.ci/run` in a fr
 | OTA phase margin | 82 deg | 75 deg (ff_hot) | at least 60 deg | stability | schematic |
 | TA bias loop phase margin | 106 deg | 98 deg (ss_cold) | at least 60 deg | stability | schematic |
 | Noise figure, estimate from .noise | 4.8 dB | 5.3 dB (ff_hot) | at most 10 dB (stretch) | noise | schematic |
-| History pole of the whole chain | 1.95 MHz | 1.86 to 1.98 MHz | | history (`make history`) | extracted core |
-| History pole of the core alone | 2.75 MHz | 2.74 to 2.77 MHz | 2.51 to 2.90 MHz | core (signoff/core.toml) | extracted core |
-| Buffer pole of the core alone | 2.71 MHz | 2.70 to 2.71 MHz | | core (signoff/core.toml) | extracted core |
+| History pole of the whole chain | 1.98 MHz | 1.93 to 2.00 MHz | | history (`make history`) | extracted core |
+| History pole of the core alone | 2.82 MHz | 2.81 to 2.83 MHz | 2.71 to 3.13 MHz | core (signoff/core.toml) | extracted core |
+| Differential mean of b at zero input, core alone | -0.7 uV | -1.0 uV (ff_hot) | at most 0.1 mV (design review) | core (signoff/core.toml) | extracted core |
+| Buffer pole of the core alone | 2.62 MHz | 2.62 MHz (every corner) | | core (signoff/core.toml) | extracted core |
 | Gain 3 dB below its low-IF value | 1.5 MHz | 1.5 MHz (ss_hot) | | curves (`make model_curves`) | model |
-| Input 1 dB compression, estimate | -10.7 dBm | -15.2 dBm (ss_cold) | | ta_transfer (`make linearity`) | schematic TA, chain after it linear |
-| Input IIP3, estimate | -0.7 dBm | -5.4 dBm (ss_cold) | | ta_transfer (`make linearity`) | schematic TA, chain after it linear |
+| In-band input 1 dB compression of the chain, set by the output | -37.9 dBm | -37.4 dBm (ss_hot) | | compression (`make compression`) | extracted core |
+| Blocker at f_LO + 20 MHz that takes 1 dB from a 0.4 mV tone, set by the history nodes | -28.6 dBm | -27.7 dBm (ss_hot) | | compression (`make compression`) | extracted core |
+| Input 1 dB compression of the TA alone, estimate | -8.6 dBm | -14.3 dBm (ss_cold) | | ta_transfer (`make linearity`) | schematic TA |
+| Input IIP3 of the TA alone, estimate | -0.5 dBm | -4.5 dBm (ss_cold) | | ta_transfer (`make linearity`) | schematic TA |
+| Largest in-band tone at the pins during calibration with the offset row met, LNA left on | | 250 mV, -10.2 dBm (ss_hot) | | calibration_tone (`make calibration_tone`) | model |
 | State machine bench failures, with the model as plant | 0 | | 0 | logic | RTL and model |
 | Unknown outputs after reset | 0 | | 0 | logic | RTL |
 | Routing and rule violations of seltap_ctrl | 0 | | 0 | flow | OpenROAD, sky130_fd_sc_hd |
 | Worst setup and hold slack, slow and fast with 5% derate | 25.61 ns setup, 0.128 ns hold | | at least 0 | flow | OpenROAD, sky130_fd_sc_hd |
 | Smallest V_DS - V_DSAT of the devices that must stay saturated | -107 mV | -541 mV (ff_hot, 1.98 V) | at least 50 mV (design review), unmet | op | schematic |
 
-The compression and IIP3 figures are referred to the available power of the 100 ohm differential source. They are estimates from the TA pair's transfer curve at each corner, because the model takes the switches, capacitors and OTAs after the TA as linear (`runs/linearity.md`).
+Every power level is the available power of the 100 ohm differential source. The whole chain compresses in band at -37.9 dBm at tt (10.5 mV differential at the pin), and this limit is set by the output, because if_p and if_n sit at V_cm = 0.3 V and the output OTA cannot pull either side below vss, so each swings about 0.25 V down. A blocker at f_LO + 20 MHz takes 1 dB from a small wanted tone at -28.6 dBm at tt and -27.7 dBm at ss_hot, and the loss grows quickly above that (3.2 dB at -26 dBm at tt). That desense is set by the history nodes, which the blocker drives towards and below vss before the sampling filters reject it, and not by the TA, whose own compression point is about 20 dB higher. Both are transistor figures of the whole chain with the extracted core (`runs/compression.md`). The TA-alone figures come from its transfer curve with everything after it taken as linear (`runs/linearity.md`) and bound the TA's own contribution only.
+
+The path takes 5.51 mW at tt (conversion bench), so that two paths of a quadrature receiver fit the specification's 12 mW. The two TA sides take 3.72 mW (1.034 mA each, bench op), the four OTAs 1.01 mW (140 uA each, bench stability), and the bias block, V_cm (140 uA), the LO buffers, the phase drivers and the DAC the remaining 0.78 mW.
 
 The TA's bias comes from a replica loop in the bias block. The replica is one finger of each of the TA's four devices, with its NMOS gate on its own output as the TA's sits on its output through R_f, so every node of the replica sits at the TA's level. A copy of the replica's NMOS pair returns its current through a PMOS mirror onto vbpt against 20 uA from ibias, and the loop moves vbpt until the replica carries those 20 uA. The TA, built of 50 such fingers, then carries 1.03 mA a side, within 1020 to 1051 uA over the four corners and 1.62 to 1.98 V (`runs/saturation_margin.md`, bench op, schematic). Every device that must stay saturated keeps at least 79 mV above V_DSAT there.
 
-The whole transistor chain with the state machine in d_cosim (`make cosim`, `runs/cosim_tt.md`, schematic core) calibrated at tt to code 31, left -0.44 mV of output offset, settled within half an LSB 4.89 us after en and then converted at 39.72 dB. The model gives 4.91 us at tt for its own time.
+The whole transistor chain with the state machine in d_cosim (`make cosim`, `runs/cosim_tt.md`, schematic core) calibrated at tt to code 31, left -0.44 mV of output offset, settled within half an LSB 4.86 us after en and then converted at 38.18 dB. The model gives 4.91 us at tt for its own time.
 
 ## Curves
 
@@ -102,7 +108,7 @@ The whole transistor chain with the state machine in d_cosim (`make cosim`, `run
 
 ![Rejection of a blocker against its offset from f_LO, from the model](rejection.png)
 
-The model's gain against IF was checked against the transistor chain at f_LO + 8 MHz, above both poles: the model reads 0.56 dB high at tt and 0.65 dB high at ss_hot (`runs/model_curves.md`).
+The model's gain against IF was checked against the transistor chain at f_LO + 8 MHz, above both poles: the model reads 0.83 dB high at tt and 1.02 dB high at ss_hot (`runs/model_curves.md`), a model pole about 5% above the chain's. At 0.5 MHz it reads 0.40 and 0.45 dB high.
 
 ## Layout
 
