@@ -11,10 +11,12 @@ xsink pbias nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=21.16 ps=41.16
 
 * first stage, 50 uA
+* Its g_m over the Miller capacitor puts the crossover near 45 MHz. A dump OTA's lag then adds
+* G_HD / (2 pi f_u), about 0.7 pF, on its history node, which C_H allows for.
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=29 as=29 pd=105.8 ps=125.8
-* Sized for offset: a dump OTA's offset reaches the output G_HD/G_R (about 3.5) times over,
+* Sized for offset: a dump OTA's offset reaches the output G_HD/G_R (1.8 to 2.7) times over,
 * and the offset before trim must stay inside the DAC's range. Pair and load each gave about
-* 2.5 mV sigma at 9 um2; 50 and 64 um2 bring the OTA to 1.3 mV. l=0.5 leaves the tail 95 mV
+* 2.5 mV sigma at 9 um2; 50 and 64 um2 bring the OTA to 1.1 mV. l=0.5 leaves the tail 95 mV
 * at ss_cold, and the pair 0.44 V at ff_hot.
 xinp first inp tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 pd=105.8 ps=125.8
 xinn mirror inn tail tail sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 pd=105.8 ps=125.8

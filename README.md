@@ -9,8 +9,8 @@ The mixer node of each side is switched between its history node and a dump node
  rf_p --C_in--sw--+--C_N-- TA+ --C_c-- X+ --[LO ]-- H+ : C_H, 2 banks of 4 C_R --share-- B+ : C_B -- OTA -- if_p
                   +--C_G--/               --[LOB]-- D+ <-- OTA (unity gain from H+)       ^ precharge
  rf_n ... (side n the same)                                                       DAC (code, complement, half)
- ibias -- bias: TA mirror replica, cascode gate, OTA reference, V_cm, DAC step
- if_p, if_n -- StrongARM -- seltap_ctrl (clk_ctl) -- mute, restart, code[5:0], half, strobe, cal_done, trim
+ ibias -- bias: TA replica loop, cascode gate, OTA reference, V_cm, DAC step
+ if_p, if_n -- StrongARM -- seltap_ctrl (clk_ctl) -- mute (also to the LNA), restart, code[5:0], half, strobe, cal_done, trim
 ```
 
 ## Results
@@ -44,9 +44,22 @@ Every figure below comes from the CI run of commit 2490e9d (`.ci/run` in a fresh
 | Routing and rule violations of seltap_ctrl | 0 | | 0 | flow | OpenROAD, sky130_fd_sc_hd |
 | Worst setup and hold slack, slow and fast corners, 5% derate | 25.61 ns, 0.128 ns | | at least 0 | flow | OpenROAD, sky130_fd_sc_hd |
 
-The saturation margin is missed by the bias replica's PMOS cascode, which cannot be kept saturated at every corner with its gate on vss; `runs/saturation_margin.md` gives the analysis and three recorded attempts, and the row stays on the pending list with its best figure. The core's layout is clean in the kit's KLayout deck and in Magic's rules and matches its schematic (`signoff/core.toml`). All four planted faults are caught: the OTA's Miller capacitor at a quarter fails `ota_stability`, one slip in the common-centroid map fails LVS, the DAC step resistor at a tenth of its length fails `offset` in the model, and the per-step settle count cut to 2 leaves the model's search three codes from the best code, so `calibration_time` gets no figure.
+One path takes 5.51 mW at tt, so that two paths of the coming quadrature receiver fit the specification's 12 mW. The TA's bias comes from a replica loop: one finger of each of the TA's four devices sits at the TA's own node voltages, and a mirror returns its current onto the TA's PMOS gate line against 20 uA from ibias, so the TA carries 50 times that, 1.02 to 1.05 mA over every corner and supply (`runs/saturation_margin.md`). The core's layout is clean in the kit's KLayout deck and in Magic's rules and matches its schematic (`signoff/core.toml`). Its bus pairs run between vss shields, so its mean differential output at zero input is under 1 uV. All five planted faults are caught: the OTA's Miller capacitor at a quarter fails `ota_stability`, one slip in the common-centroid map fails LVS, the buffer pair's shields left out of the layout fail the core's `zero_input_mean`, the DAC step resistor at a tenth of its length fails `offset` in the model, and the per-step settle count cut to 2 leaves the model's search codes away from the best code, so `calibration_time` gets no figure.
 
-Runs outside CI, each recorded with its commit: the history node of the extracted chain (`make history`, `runs/history.md`) has its pole at 1.95 MHz at tt and 1.86 to 1.98 MHz over the corners; the supply samples at code 000000 (`make supply_code0`, `runs/supply_offsets.md`) give 37.0 dB at worst; the short benches at eight crossed corners are in `runs/crossed_corners.md`. The model's gain against IF and rejection against blocker offset at tt and ss_hot, with a transistor check at f_LO + 8 MHz, are in `runs/model_curves.md` (`make model_curves`), and the P1dB and IIP3 estimates from the TA's transfer curve in `runs/linearity.md` (`make linearity`: -10.7 and -0.7 dBm at tt, -15.2 and -5.4 dBm at ss_cold). The whole transistor chain calibrated at tt with the state machine in d_cosim (`make cosim`, schematic core, `runs/cosim_tt.md`): it found code 31, left -0.44 mV of output offset and settled 4.89 us after en. The CI run took 178.3 CPU-minutes in 31 minutes on eight cores, the same check 73.4 minutes on two cores, and the final CI run (commit 57b9b91, same figures) 168.3 CPU-minutes in 30.1 minutes (`runs/cpu.md`).
+Runs outside CI, each recorded with its commit and made on the final cells:
+
+| Record | Command | Result |
+|---|---|---|
+| `runs/compression.md` | `make compression` | in-band 1 dB compression of the whole chain -37.9 dBm at tt and -37.4 dBm at ss_hot, set by the output; a blocker at f_LO + 20 MHz takes 1 dB from a 0.4 mV tone at -28.6 dBm (tt) and -27.7 dBm (ss_hot), set by the history nodes (extracted core) |
+| `runs/calibration_tone.md` | `make calibration_tone` | with an in-band tone at the pins during calibration and the LNA left on, the offset row holds up to 250 mV (-10.2 dBm) at ss_hot over 20 samples (model, 79 dB of mute) |
+| `runs/linearity.md` | `make linearity` | TA alone: P1dB -8.6 dBm and IIP3 -0.5 dBm at tt, -14.3 and -4.5 dBm at ss_cold (schematic TA) |
+| `runs/history.md` | `make history` | history pole of the whole chain 1.98 MHz at tt, 1.93 to 2.00 MHz over the corners (extracted core) |
+| `runs/crossed_corners.md` | `make crossed` | every row holds at eight crossed corners; smallest saturation margin 78.5 mV |
+| `runs/model_curves.md` | `make model_curves` | the model's gain against IF and rejection against blocker offset at tt and ss_hot, 3 dB down at 1.5 MHz |
+| `runs/cosim_tt.md` | `make cosim` | the whole transistor chain with the state machine in d_cosim (schematic core): code 31, -0.44 mV left, settled 4.86 us after en |
+| `runs/supply_offsets.md` | `make supply_code0` | the supply samples at code 000000: 42.6 dB at worst (extracted core) |
+
+`make steps` (`runs/steps_tt.md`) and `make floor` (in `runs/cpu.md`) were not rerun on these cells, and their records name the earlier cells they ran on. CPU_SENTENCE
 
 ![Layout of the sampling core](doc/core_layout.png)
 
@@ -61,7 +74,7 @@ make conversion   # installs what it needs, draws the core, then the whole chain
 make test         # the project's tests, the core's layout, then signoff run on signoff/core.toml and signoff/seltap.toml
 ```
 
-`make deps` installs without running anything. `make layout` builds the core's GDS into build/layout/, `make picture` draws doc/core_layout.png from it, and `make plots` draws the datasheet's curves (doc/gain_if.png, doc/rejection.png, doc/calibration.png) from the recorded model runs, installing matplotlib for it. Runs too long for CI are make targets whose results are recorded in runs/: `make history` (G_H, history pole and dump offset transfer at the four corners), `make supply_code0` (the supply samples at trim code 000000), `make crossed` (the short benches at the crossed corners), `make model_curves` (the model's gain against IF and rejection against blocker offset at tt and ss_hot, with a transistor check), `make linearity` (P1dB and IIP3 estimates from the TA's transfer curve at the four corners), `make floor`, `make steps` and `make cosim` (one calibration of the whole transistor circuit with the state machine in ngspice's d_cosim).
+`make deps` installs without running anything. `make layout` builds the core's GDS into build/layout/, `make picture` draws doc/core_layout.png from it, and `make plots` draws the datasheet's curves (doc/gain_if.png, doc/rejection.png, doc/calibration.png) from the recorded model runs, installing matplotlib for it. Runs too long for CI are make targets whose results are recorded in runs/: `make history` (G_H, history pole and dump offset transfer at the four corners), `make supply_code0` (the supply samples at trim code 000000), `make crossed` (the short benches at the crossed corners), `make model_curves` (the model's gain against IF and rejection against blocker offset at tt and ss_hot, with a transistor check), `make linearity` (P1dB and IIP3 estimates from the TA's transfer curve at the four corners), `make compression` (the whole chain's in-band compression and blocker desense at tt and ss_hot), `make calibration_tone` (the model's calibration at ss_hot with an in-band tone at the pins), `make floor`, `make steps` and `make cosim` (one calibration of the whole transistor circuit with the state machine in ngspice's d_cosim).
 
 ## Files
 
@@ -75,8 +88,8 @@ make test         # the project's tests, the core's layout, then signoff run on 
 | benches/ | ngspice testbenches, one per bench of the configurations, and the crossed corners |
 | measure/ | the Python measurements that the benches' post scripts run |
 | tests/ | pytest tests of the measurements and the logic benches; tests/cases holds their inputs, tests/faults the planted faults |
-| signoff/ | the configurations (seltap.toml for the chain, core.toml for the drawn core), the locked limits and the pending list |
+| signoff/ | the configurations (seltap.toml for the chain, core.toml for the drawn core), the locked limits and the pending list, empty while every row is met |
 | doc/ | the datasheet, the design review table, the design failures, the layout picture and the curves |
 | runs/ | recorded runs that are too long for CI |
 | cosim/ | the d_cosim deck of `make cosim` |
-| tools/ | the logic benches' runner, the co-simulation's and linearity reports, the crossed corners' table and the datasheet's plots |
+| tools/ | the logic benches' runner, the reports of the co-simulation, the linearity, compression and calibration-with-a-tone records, the crossed corners' table and the datasheet's plots |
