@@ -15,30 +15,33 @@ The mixer node of each side is switched between its history node and a dump node
 
 ## Results
 
-Every figure below comes from the CI run of commit 2490e9d (`.ci/run` in a fresh clone), which ended `SIGNOFF PASS` for the drawn core and `SIGNOFF OPEN` for the chain, with every row met but the saturation margin, which stays on `signoff/pending` after three recorded attempts. The whole-chain benches (conversion, supply, start-up) simulate the core extracted from its layout with its wiring capacitance and every other block on the schematic; the block benches run on the schematic. The model takes every parameter from block runs at the same corner and mismatch seed, with the core extracted (model/blocks), and the state machine's RTL calibrates it in Icarus. `signoff sim signoff/seltap.toml BENCH --corner CORNER` runs one bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. The datasheet is `doc/datasheet.md`.
+Every figure below comes from the CI run of commit CI_COMMIT (`.ci/run` in a fresh clone), which ended `SIGNOFF PASS` for the drawn core and for the chain, with every row met and `signoff/pending` empty. The whole-chain benches (conversion, supply, start-up) simulate the core extracted from its layout with its wiring capacitance and every other block on the schematic; the block benches run on the schematic. The model takes every parameter from block runs at the same corner and mismatch seed, with the core extracted (model/blocks), and the state machine's RTL calibrates it in Icarus. `signoff sim signoff/seltap.toml BENCH --corner CORNER` runs one bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. The datasheet is `doc/datasheet.md`.
 
 | Figure | tt | Worst corner | Specification | Bench | From |
 |---|---|---|---|---|---|
-| Conversion gain at f_LO + 0.5 MHz | 39.4 dB | 37.8 dB (ss_hot) | at least 32 dB | conversion | extracted core |
-| Rejection of f_LO + 20 MHz | 38.4 dB | 38.3 dB (ss_cold) | at least 30 dB | conversion | extracted core |
-| Power | 7.76 mW | | at most 12 mW, at tt | conversion | extracted core |
-| Supply rejection, 10 mV at 1 MHz, worst of 8 mismatch samples | 39.9 dB | | at least 34 dB | supply | extracted core |
-| Output offset after calibration, worst of 20 mismatch samples | 1.90 mV | | at most 4 mV | calibration | model |
-| Output offset before trim, 20 mismatch samples | -7.48 to +9.14 mV | | reported | calibration | model |
+| Conversion gain at f_LO + 0.5 MHz | 38.2 dB | 36.4 dB (ss_hot) | at least 32 dB | conversion | extracted core |
+| Rejection of f_LO + 20 MHz | 38.9 dB | 38.6 dB (ss_cold) | at least 30 dB | conversion | extracted core |
+| Power of one path | 5.51 mW | | at most 12 mW at tt; at most 5.8 mW for two paths (design review) | conversion | extracted core |
+| Supply rejection, 10 mV at 1 MHz, worst of 8 mismatch samples | 39.0 dB | | at least 34 dB | supply | extracted core |
+| Output offset after calibration, worst of 20 mismatch samples | 1.61 mV | | at most 4 mV | calibration | model |
+| Output offset before trim, 20 mismatch samples | -9.38 to +10.49 mV | | reported | calibration | model |
 | Calibration time from en, with +10 and -10 mV of offset added | 4.91 us | 4.91 us (every corner) | at most 6 us | calibration | model |
-| Gain, model against transistors, at f_LO + 1 MHz | 0.20 dB | 0.32 dB (ff_hot) | at most 1 dB | model | model and extracted core |
-| Start-up, en to every self-biased node within 5 mV | 0.67 us | 0.84 us (ss_cold) | at most 1 us | startup | extracted core |
-| OTA phase margin | 82 deg | 75 deg (ff_hot) | at least 60 deg | stability | schematic |
+| Gain, model against transistors, at f_LO + 1 MHz | 0.25 dB | 0.32 dB (ss_hot) | at most 1 dB | model | model and extracted core |
+| Start-up, en to every self-biased node within 5 mV | 0.56 us | 0.77 us (ss_cold) | at most 1 us | startup | extracted core |
+| OTA phase margin | 75 deg | 69 deg (ff_hot) | at least 60 deg | stability | schematic |
 | Dump OTA phase margin | 88 deg | 78 deg (ff_hot) | at least 60 deg (design review) | stability | schematic |
-| TA bias loop phase margin | 106 deg | 98 deg (ss_cold) | at least 60 deg | stability | schematic |
-| Noise figure, estimate from .noise | 4.8 dB | 5.3 dB (ff_hot) | at most 10 dB (stretch) | noise | schematic |
-| OTA offset sigma, 20 samples | 1.33 mV | | at most 1.40 mV (design review) | ota | schematic |
+| TA bias loop phase margin | 92 deg | 84 deg (ss_cold) | at least 60 deg | stability | schematic |
+| Bias replica loop phase margin | 97 deg | 96.5 deg (ff_hot) | at least 60 deg (design review) | stability | schematic |
+| TA current of one side, 1.62 to 1.98 V | 1034 uA | 1020 to 1051 uA | 880 to 1190 uA (design review) | op | schematic |
+| Smallest V_DS - V_DSAT of the devices that must stay saturated, 1.62 to 1.98 V | 112 mV | 79 mV (ss_cold, 1.62 V) | at least 50 mV (design review) | op | schematic |
+| Noise figure, estimate from .noise | 5.4 dB | 6.2 dB (ff_hot) | at most 10 dB (stretch) | noise | schematic |
+| OTA offset sigma, 20 samples | 1.10 mV | | at most 1.40 mV (design review) | ota | schematic |
 | Comparator offset sigma, 20 samples | 0.895 mV | | at most 1.0 mV (design review) | comparator | schematic |
-| DAC precharge for one code up | 0.79 mV | 0.67 mV (ff_hot) | at least 0.2 mV (design review) | dac | schematic |
-| Mute attenuation of an in-band tone | 79 dB | 70 dB (ss_hot) | at least 60 dB (design review) | transconductor | schematic |
-| TA output ripple for 10 mV at 1 MHz on vdd | 4.4 mV | 7.1 mV (ss_hot) | at most 20 mV (design review) | transconductor | schematic |
-| Smallest V_DS - V_DSAT of the devices that must stay saturated | -107 mV | -541 mV (ff_hot, 1.98 V) | at least 50 mV (design review), unmet | op | schematic |
-| History pole of the core alone | 2.75 MHz | 2.74 to 2.77 MHz | 2.51 to 2.90 MHz | core (core.toml) | extracted core |
+| DAC precharge for one code up | 0.80 mV | 0.68 mV (ff_hot) | at least 0.2 mV (design review) | dac | schematic |
+| Mute attenuation of an in-band tone | 89 dB | 79 dB (ss_hot) | at least 60 dB (design review) | transconductor | schematic |
+| TA output ripple for 10 mV at 1 MHz on vdd | 5.6 mV | 7.6 mV (ss_hot) | at most 20 mV (design review) | transconductor | schematic |
+| History pole of the core alone | 2.82 MHz | 2.81 to 2.83 MHz | 2.71 to 3.13 MHz | core (core.toml) | extracted core |
+| Mean of b_p - b_n of the core alone at zero input | -0.7 uV | -1.0 uV (ff_hot) | within 0.1 mV (design review) | core (core.toml) | extracted core |
 | State machine bench failures, with the model as plant | 0 | | 0 | logic | RTL and model |
 | Unknown outputs after reset | 0 | | 0 | logic | RTL |
 | Routing and rule violations of seltap_ctrl | 0 | | 0 | flow | OpenROAD, sky130_fd_sc_hd |

@@ -62,22 +62,26 @@ seltap_ctrl drives mute from a flop, so it has no glitches, and the SoC must swi
 
 ## Results
 
-The transistor figures come from the CI run of commit 2490e9d (`.ci/run` in a fresh clone), and the model figures from the model's own benches in the same run. Rows whose bench is a make target come from the recorded runs in runs/, each of which names its commit. The whole-chain benches simulate the core extracted from its layout, the block benches the schematic. The model takes every parameter from block runs at the same corner and mismatch seed (model/blocks), and the state machine's RTL calibrates it in Icarus.
+The transistor figures come from the CI run of commit CI_COMMIT (`.ci/run` in a fresh clone), and the model figures from the model's own benches in the same run. Rows whose bench is a make target come from the recorded runs in runs/, each of which names its commit. The whole-chain benches simulate the core extracted from its layout, the block benches the schematic. The model takes every parameter from block runs at the same corner and mismatch seed (model/blocks), and the state machine's RTL calibrates it in Icarus.
 
 | Figure | tt | Worst corner | Specification | Bench | From |
 |---|---|---|---|---|---|
-| Conversion gain at f_LO + 0.5 MHz | 39.40 dB | 37.77 dB (ss_hot) | at least 32 dB | conversion | extracted core |
-| Rejection of f_LO + 20 MHz | 38.44 dB | 38.26 dB (ss_cold) | at least 30 dB | conversion | extracted core |
-| Power | 7.76 mW | | at most 12 mW at tt | conversion | extracted core |
-| Supply rejection, 10 mV at 1 MHz, worst of 8 mismatch samples | 39.9 dB | | at least 34 dB | supply | extracted core |
-| Output offset after calibration, worst of 20 samples | 1.90 mV | | at most 4 mV | calibration | model |
-| Output offset before trim, 20 samples | -7.48 to +9.14 mV | | reported | calibration | model |
+| Conversion gain at f_LO + 0.5 MHz | 38.25 dB | 36.42 dB (ss_hot) | at least 32 dB | conversion | extracted core |
+| Rejection of f_LO + 20 MHz | 38.89 dB | 38.64 dB (ss_cold) | at least 30 dB | conversion | extracted core |
+| Power of one path | 5.51 mW | | at most 12 mW at tt; 5.8 mW so that two paths fit it (design review) | conversion | extracted core |
+| Supply rejection, 10 mV at 1 MHz, worst of 8 mismatch samples | 39.0 dB | | at least 34 dB | supply | extracted core |
+| Output offset after calibration, worst of 20 samples | 1.61 mV | | at most 4 mV | calibration | model |
+| Output offset before trim, 20 samples | -9.38 to +10.49 mV | | reported | calibration | model |
 | Calibration time from en, with +10 and -10 mV added | 4.91 us | 4.91 us (every corner) | at most 6 us | calibration | model |
-| Gain, model against transistors, f_LO + 1 MHz | 0.20 dB | 0.32 dB (ff_hot) | at most 1 dB | model | model and extracted core |
-| Start-up, en to every self-biased node within 5 mV | 0.67 us | 0.84 us (ss_cold) | at most 1 us | startup | extracted core |
-| OTA phase margin | 82 deg | 75 deg (ff_hot) | at least 60 deg | stability | schematic |
-| TA bias loop phase margin | 106 deg | 98 deg (ss_cold) | at least 60 deg | stability | schematic |
-| Noise figure, estimate from .noise | 4.8 dB | 5.3 dB (ff_hot) | at most 10 dB (stretch) | noise | schematic |
+| Gain, model against transistors, f_LO + 1 MHz | 0.25 dB | 0.32 dB (ss_hot) | at most 1 dB | model | model and extracted core |
+| Start-up, en to every self-biased node within 5 mV | 0.56 us | 0.77 us (ss_cold) | at most 1 us | startup | extracted core |
+| OTA phase margin | 75 deg | 69 deg (ff_hot) | at least 60 deg | stability | schematic |
+| Dump OTA phase margin | 88 deg | 78 deg (ff_hot) | at least 60 deg (design review) | stability | schematic |
+| TA bias loop phase margin | 92 deg | 84 deg (ss_cold) | at least 60 deg | stability | schematic |
+| Bias replica loop phase margin | 97 deg | 96.5 deg (ff_hot) | at least 60 deg (design review) | stability | schematic |
+| TA current of one side, 1.62 to 1.98 V | 1034 uA | 1020 to 1051 uA | 880 to 1190 uA (design review) | op | schematic |
+| Mute attenuation of an in-band tone | 89 dB | 79 dB (ss_hot) | at least 60 dB (design review) | transconductor | schematic |
+| Noise figure, estimate from .noise | 5.4 dB | 6.2 dB (ff_hot) | at most 10 dB (stretch) | noise | schematic |
 | History pole of the whole chain | 1.98 MHz | 1.93 to 2.00 MHz | | history (`make history`) | extracted core |
 | History pole of the core alone | 2.82 MHz | 2.81 to 2.83 MHz | 2.71 to 3.13 MHz | core (signoff/core.toml) | extracted core |
 | Differential mean of b at zero input, core alone | -0.7 uV | -1.0 uV (ff_hot) | at most 0.1 mV (design review) | core (signoff/core.toml) | extracted core |
@@ -92,7 +96,7 @@ The transistor figures come from the CI run of commit 2490e9d (`.ci/run` in a fr
 | Unknown outputs after reset | 0 | | 0 | logic | RTL |
 | Routing and rule violations of seltap_ctrl | 0 | | 0 | flow | OpenROAD, sky130_fd_sc_hd |
 | Worst setup and hold slack, slow and fast with 5% derate | 25.61 ns setup, 0.128 ns hold | | at least 0 | flow | OpenROAD, sky130_fd_sc_hd |
-| Smallest V_DS - V_DSAT of the devices that must stay saturated | -107 mV | -541 mV (ff_hot, 1.98 V) | at least 50 mV (design review), unmet | op | schematic |
+| Smallest V_DS - V_DSAT of the devices that must stay saturated, 1.62 to 1.98 V | 112 mV | 79 mV (ss_cold, 1.62 V) | at least 50 mV (design review) | op | schematic |
 
 Every power level is the available power of the 100 ohm differential source. The whole chain compresses in band at -37.9 dBm at tt (10.5 mV differential at the pin), and this limit is set by the output, because if_p and if_n sit at V_cm = 0.3 V and the output OTA cannot pull either side below vss, so each swings about 0.25 V down. A blocker at f_LO + 20 MHz takes 1 dB from a small wanted tone at -28.6 dBm at tt and -27.7 dBm at ss_hot, and the loss grows quickly above that (3.2 dB at -26 dBm at tt). That desense is set by the history nodes, which the blocker drives towards and below vss before the sampling filters reject it, and not by the TA, whose own compression point is about 20 dB higher. Both are transistor figures of the whole chain with the extracted core (`runs/compression.md`). The TA-alone figures come from its transfer curve with everything after it taken as linear (`runs/linearity.md`) and bound the TA's own contribution only.
 

@@ -112,3 +112,6 @@ The chain compresses in band about 30 dB below the TA alone, because if_p and if
 
 ## Desense grew with the path's lower power
 With the earlier cells (TA at 1.46 mA, V_cm from 400 uA into 750 ohm, C_H 3.15 pF) the 0.4 mV tone still had its gain beside a -26 dBm blocker at tt. With the cells of the 5.8 mW path it lost 3.2 dB there (`make compression`). V_cm's source impedance is part of it: the same run with V_cm at 400 uA into 750 ohm lost 1.9 dB and kept the IF common mode at 0.18 V against 0.15 V (one run in a scratch copy of the cells, not kept). V_cm stays at 140 uA for the power budget, and the datasheet gives the desense of these cells.
+
+## Planted fault no longer applied after the OTA change
+The first CI run after the OTA's nulling resistor moved from l = 5 to 7 um ended SIGNOFF FAIL: the patch of the fault ota_miller_quarter carried the old resistor line as context, so it no longer applied and the fault check could not run. The patch was made again against the new cell. With it the output OTA keeps 16 to 22 degrees of phase margin (bench stability at tt and ff_hot), so ota_stability fails as intended.

@@ -1,6 +1,6 @@
 # Model against the transistors
 
-The model takes its parameters from the block runs of its own corner (model/blocks, the core extracted, every other block on the schematic). Its gain was set against the transistors in two ways, both from the CI run of commit 2490e9d.
+The model takes its parameters from the block runs of its own corner (model/blocks, the core extracted, every other block on the schematic). Its gain was set against the transistors in two ways, both from the CI run of commit CI_COMMIT.
 
 ## At the conversion bench's tone
 
@@ -8,12 +8,12 @@ The model bench prints the model's gain at f_LO + 0.5 MHz over the conversion be
 
 | Corner | Model (dB) | Conversion bench (dB) | Model minus transistors (dB) |
 |---|---|---|---|
-| tt | 39.71 | 39.40 | +0.30 |
-| ss_cold | 39.93 | 39.71 | +0.22 |
-| ss_hot | 38.07 | 37.77 | +0.30 |
-| ff_hot | 39.80 | 39.39 | +0.41 |
+| tt | 38.56 | 38.25 | +0.31 |
+| ss_cold | 39.11 | 38.85 | +0.27 |
+| ss_hot | 36.79 | 36.42 | +0.37 |
+| ff_hot | 37.58 | 37.18 | +0.40 |
 
-The model is within 1 dB at every corner, and reads 0.2 to 0.4 dB high. It takes the TA's g_m with the switch loss from a block run whose history and dump nodes are held by sources (conv_gm 19.8 mS against 22.1 mS of g_m at tt), so whatever the chain loses at RF beyond that run is missing.
+The model is within 1 dB at every corner, and reads 0.27 to 0.40 dB high. It takes the TA's g_m with the switch loss from a block run whose history and dump nodes are held by sources, so whatever the chain loses at RF beyond that run is missing.
 
 ## Row model_agreement
 
@@ -21,13 +21,13 @@ The model bench (`model/agreement.py`) runs the whole transistor chain with the 
 
 | Corner | Model (dB) | Transistors (dB) | Difference (dB) |
 |---|---|---|---|
-| tt | 38.42 | 38.22 | 0.20 |
-| ss_cold | 38.68 | 38.55 | 0.13 |
-| ss_hot | 36.75 | 36.56 | 0.20 |
-| ff_hot | 38.44 | 38.13 | 0.32 |
+| tt | 37.23 | 36.98 | 0.25 |
+| ss_cold | 37.83 | 37.64 | 0.20 |
+| ss_hot | 35.43 | 35.11 | 0.32 |
+| ff_hot | 36.21 | 35.93 | 0.28 |
 
-Before the TA's coupling capacitor was seen on H at the IF, the difference was 0.69 dB at tt (doc/failures.md). Above both poles, at f_LO + 8 MHz, the model reads 0.56 dB high at tt and 0.65 dB at ss_hot (`runs/model_curves.md`).
+Before the TA's coupling capacitor was seen on H at the IF, the difference was 0.69 dB at tt (doc/failures.md). Above both poles, at f_LO + 8 MHz, the model reads 0.83 dB high at tt and 1.02 dB at ss_hot (`runs/model_curves.md`).
 
 ## Calibration
 
-The transistor chain calibrated by the RTL in d_cosim at tt (`runs/cosim_tt.md`, schematic core) moved its output by 0.849 mV per code and settled within half an LSB 4.89 us after en. The model at tt gives 0.790 mV per code and 4.91 us. The model's step is the DAC's precharge per code from its block run, passed to the output unchanged, so the chain's output step is about 7% larger than its own precharge step; that is not in the model.
+The transistor chain calibrated by the RTL in d_cosim at tt (`runs/cosim_tt.md`, schematic core) moved its output by 0.849 mV per code and settled within half an LSB 4.86 us after en. The model at tt gives 0.796 mV per code and 4.91 us. The model's step is the DAC's precharge per code from its block run, passed to the output unchanged, so the chain's output step is about 7% larger than the model's; that is not in the model.
