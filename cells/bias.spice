@@ -29,7 +29,8 @@ xmntc rd vcasn dnr vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xmnt dnr rd vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * sense: a copy of the replica's NMOS pair, whose current a PMOS mirror returns onto vbpt
-* against xmn2; l = 1 keeps the mirror's ratio while its drains sit 0.2 V apart
+* against xmn2. The mirror is wide at l = 0.5, so that its low V_SG leaves the sense cascode
+* 79 mV at ss_cold and 1.62 V.
 xmns dns rd vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnsc sense vcasn dns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpg sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16

@@ -40,7 +40,8 @@ xmp dp gp vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=50 ad=87 as=87 pd=329 
 xmn dn gn vss vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=50 ad=87 as=87 pd=329 ps=341
 
 * narrow cascodes: their drains are part of the mixer node's capacitance
-* the PMOS cascode's gate is on vss: its V_SG of about 1.2 V leaves the input 0.4 V or more
+* The PMOS cascode's gate is on vss. At l = 0.18 its threshold gives it 88 mV at ff_hot and
+* leaves the PMOS input 101 mV at ss_cold, both at 1.62 V.
 xmpc o vss dp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=50 ad=11.6 as=11.6 pd=69 ps=70.6
 xmnc o vcasn dn vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=50 ad=14.5 as=14.5 pd=79 ps=80.6
 cwire_o o vss 5f
