@@ -59,7 +59,8 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
      - Each run's time in ``runs/cpu.md``: with the model, its faults and the flow the whole check
        took 178.3 CPU-minutes in 31.0 minutes on eight cores (CI run of commit 2490e9d), 168.3 in
        30.1 minutes in the final CI run (commit 57b9b91) and 135.4 CPU-minutes in 73.4 minutes on
-       two (``taskset -c 0,1``, commit 1068051). The floor (supply
+       two (``taskset -c 0,1``, commit 1068051). The path of 5.8 mW with its new rows and the
+       redrawn core took 49.5 CPU-minutes in 28.1 minutes on two cores (commit 4bc638c). The floor (supply
        bench without ripple, ``make floor``) is in ``runs/cpu.md``.
    * - R6
      - The comparator's latch pairs add 1.4 to 2.5 mV of offset, and a plain search leaves a full LSB.

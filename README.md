@@ -15,7 +15,7 @@ The mixer node of each side is switched between its history node and a dump node
 
 ## Results
 
-Every figure below comes from the CI run of commit CI_COMMIT (`.ci/run` in a fresh clone), which ended `SIGNOFF PASS` for the drawn core and for the chain, with every row met and `signoff/pending` empty. The whole-chain benches (conversion, supply, start-up) simulate the core extracted from its layout with its wiring capacitance and every other block on the schematic; the block benches run on the schematic. The model takes every parameter from block runs at the same corner and mismatch seed, with the core extracted (model/blocks), and the state machine's RTL calibrates it in Icarus. `signoff sim signoff/seltap.toml BENCH --corner CORNER` runs one bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. The datasheet is `doc/datasheet.md`.
+Every figure below comes from the CI run of commit 4bc638c (`.ci/run` in a fresh clone), which ended `SIGNOFF PASS` for the drawn core and for the chain, with every row met and `signoff/pending` empty. The whole-chain benches (conversion, supply, start-up) simulate the core extracted from its layout with its wiring capacitance and every other block on the schematic; the block benches run on the schematic. The model takes every parameter from block runs at the same corner and mismatch seed, with the core extracted (model/blocks), and the state machine's RTL calibrates it in Icarus. `signoff sim signoff/seltap.toml BENCH --corner CORNER` runs one bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. The datasheet is `doc/datasheet.md`.
 
 | Figure | tt | Worst corner | Specification | Bench | From |
 |---|---|---|---|---|---|
@@ -62,7 +62,7 @@ Runs outside CI, each recorded with its commit and made on the final cells:
 | `runs/cosim_tt.md` | `make cosim` | the whole transistor chain with the state machine in d_cosim (schematic core): code 31, -0.44 mV left, settled 4.86 us after en |
 | `runs/supply_offsets.md` | `make supply_code0` | the supply samples at code 000000: 42.6 dB at worst (extracted core) |
 
-`make steps` (`runs/steps_tt.md`) and `make floor` (in `runs/cpu.md`) were not rerun on these cells, and their records name the earlier cells they ran on. CPU_SENTENCE
+`make steps` (`runs/steps_tt.md`) and `make floor` (in `runs/cpu.md`) were not rerun on these cells, and their records name the earlier cells they ran on. The CI run took 28.1 minutes and 49.5 CPU-minutes on two cores (`taskset -c 0,1`, `runs/cpu.md`).
 
 ![Layout of the sampling core](doc/core_layout.png)
 

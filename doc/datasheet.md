@@ -62,7 +62,7 @@ seltap_ctrl drives mute from a flop, so it has no glitches, and the SoC must swi
 
 ## Results
 
-The transistor figures come from the CI run of commit CI_COMMIT (`.ci/run` in a fresh clone), and the model figures from the model's own benches in the same run. Rows whose bench is a make target come from the recorded runs in runs/, each of which names its commit. The whole-chain benches simulate the core extracted from its layout, the block benches the schematic. The model takes every parameter from block runs at the same corner and mismatch seed (model/blocks), and the state machine's RTL calibrates it in Icarus.
+The transistor figures come from the CI run of commit 4bc638c (`.ci/run` in a fresh clone), and the model figures from the model's own benches in the same run. Rows whose bench is a make target come from the recorded runs in runs/, each of which names its commit. The whole-chain benches simulate the core extracted from its layout, the block benches the schematic. The model takes every parameter from block runs at the same corner and mismatch seed (model/blocks), and the state machine's RTL calibrates it in Icarus.
 
 | Figure | tt | Worst corner | Specification | Bench | From |
 |---|---|---|---|---|---|

@@ -2,27 +2,29 @@
 
 ## Final CI run
 
-CPU minutes of the CI run of commit 57b9b91 (`.ci/run` in a fresh clone with an empty HOME, on this 8-core machine): 30.1 minutes of wall time and 168.3 CPU-minutes in all (166.5 user and 1.7 system, from `time` around `.ci/run`), against the 200 that design review R5 and R13 set. The model's benches, their two planted faults and the flow added about 68 CPU-minutes to the run before them. Each process under the clone was read from `ps` with its working folder every 5 seconds while the run went on, so each run is up to 5 seconds short, and runs shorter than that are mostly missed. The whole-chain benches simulate the extracted core.
+The CI run of commit 4bc638c (`.ci/run` in a fresh clone with an empty HOME, under `taskset -c 0,1`, so on two of this machine's eight cores) took 28.1 minutes of wall time and 49.5 CPU-minutes in all (49.1 user and 0.4 system, from `time` around `.ci/run`), against the 110 minutes that a two-core machine leaves CI and the 200 CPU-minutes that design review R5 and R13 set. Both configurations ended SIGNOFF PASS. Each process under the clone was read from /proc with its working folder every 5 seconds while the run went on, so each run is up to 5 seconds short, and runs shorter than that are mostly missed. The whole-chain benches simulate the extracted core.
 
 | Bench | Runs | CPU minutes, as sampled |
 |---|---|---|
-| supply (8 mismatch samples at tt) | 8 | 50.6 |
-| conversion | 4 | 34.0 |
-| model (its 1.3 us transistor run and block runs) | 4 | 18.2 |
-| startup | 4 | 16.4 |
-| calibration (20 mismatch samples and 4 corners) | 24 | 7.7 |
-| fault dac_step_tenth (the offset row's 20 samples) | 20 | 7.3 |
-| comparator (20 mismatch samples and 4 corners) | 24 | 2.1 |
-| core (signoff/core.toml, 3 corners) | 3 | 1.9 |
-| flow | 1 | 1.5 |
-| dac | 4 | 1.2 |
-| fault step_last_two | 4 | 1.1 |
-| logic, with its pytest runs | | 1.1 |
-| the rest (stability, noise, op, ota, transconductor, KLayout, Magic, netgen, signoff, pytest) | | about 1 |
-| sampled in all | | 144.2 |
-| all, by `time` | | 168.3 |
+| supply (8 mismatch samples at tt) | 8 | 12.4 |
+| conversion | 4 | 8.3 |
+| model (its 1.3 us transistor run and block runs) | 4 | 4.2 |
+| startup | 4 | 3.9 |
+| calibration (20 mismatch samples and 4 corners) | 24 | 2.6 |
+| fault dac_step_tenth (the offset row's 20 samples) | 20 | 1.9 |
+| core (signoff/core.toml, 3 corners) | 3 | 1.7 |
+| fault core_buffer_shield (the core's rows at 3 corners) | 3 | 1.6 |
+| flow | 1 | 0.5 |
+| fault step_last_two | 4 | 0.4 |
+| comparator (20 mismatch samples and 4 corners) | 24 | 0.4 |
+| logic, with its pytest runs and Icarus | | 0.4 |
+| the rest (stability, noise, op, ota, transconductor, dac, KLayout, Magic, netgen, signoff, pytest) | | about 0.6 |
+| sampled in all | | 38.9 |
+| all, by `time` | | 49.5 |
 
-The 24 CPU-minutes that the sampler missed are processes shorter than its 5 seconds, most of them the block runs of the calibration bench and of the fault dac_step_tenth, which take 2 to 7 CPU-seconds each. From single runs at tt, a calibration run takes about 46 CPU-seconds (35 in the block runs, most in the TA's, and 11 in Icarus), so calibration takes about 18 CPU-minutes over its 24 runs and the fault dac_step_tenth about 15. The CI run of commit 2490e9d, with the same benches and figures, took 178.3 CPU-minutes in 31.0 minutes.
+The 10.6 CPU-minutes that the sampler missed are processes shorter than its 5 seconds, most of them the block runs of the calibration bench and of the fault dac_step_tenth. The whole-chain benches cost about a third of what they took in the two-core run of commit 1068051 below (conversion 8.3 against 26.3 CPU-minutes, supply 12.4 against 38.5). This run did not look into why. An earlier CI run of the same cells (commit 143704e), which failed only because the planted Miller fault's patch no longer applied, took 32.7 minutes and 57.2 CPU-minutes under `taskset -c 0,1`.
+
+The previous final run, of commit 57b9b91 on all eight cores, took 30.1 minutes of wall time and 168.3 CPU-minutes: supply 50.6, conversion 34.0, model 18.2, startup 16.4, calibration 7.7 and the fault dac_step_tenth 7.3 CPU-minutes, as sampled.
 
 ## Before the model
 

@@ -1,6 +1,6 @@
 # Model against the transistors
 
-The model takes its parameters from the block runs of its own corner (model/blocks, the core extracted, every other block on the schematic). Its gain was set against the transistors in two ways, both from the CI run of commit CI_COMMIT.
+The model takes its parameters from the block runs of its own corner (model/blocks, the core extracted, every other block on the schematic). Its gain was set against the transistors in two ways, both from the CI run of commit 4bc638c.
 
 ## At the conversion bench's tone
 

@@ -1,6 +1,6 @@
 # Output offsets of the supply samples
 
-The supply bench holds the trim code while the chain runs with quiet RF inputs and 10 mV of 1 MHz ripple on vdd, and `measure.supply` prints the rejection and the mean differential output over its 1 to 2 us window. The eight mismatch samples ran at code 111111 in the CI run of commit CI_COMMIT (`.ci/run` in a fresh clone) and at code 000000 by `make supply_code0` at commit 63aa5a4, with the same cells. Both ran with the extracted core and every other block schematic, at tt, half unit off.
+The supply bench holds the trim code while the chain runs with quiet RF inputs and 10 mV of 1 MHz ripple on vdd, and `measure.supply` prints the rejection and the mean differential output over its 1 to 2 us window. The eight mismatch samples ran at code 111111 in the CI run of commit 4bc638c (`.ci/run` in a fresh clone) and at code 000000 by `make supply_code0` at commit 63aa5a4, with the same cells. Both ran with the extracted core and every other block schematic, at tt, half unit off.
 
 | Sample | Rejection at 111111 (dB) | Offset at 111111 (mV) | Rejection at 000000 (dB) | Offset at 000000 (mV) | Mean of the two: offset before trim (mV) |
 |---|---|---|---|---|---|
