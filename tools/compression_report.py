@@ -7,6 +7,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from linearity_report import cpu_seconds
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (.*)$")
 NEEDED = ("gain_db", "tone_source_mv", "tone_pin_mv", "blocker_source_mv", "blocker_pin_mv",
@@ -52,16 +54,6 @@ def figures_of(path):
     return found
 
 
-def cpu_seconds(path):
-    if not path.is_file():
-        raise RunError(f"missing {path}")
-    words = path.read_text().split()
-    try:
-        return float(words[-2]) + float(words[-1])
-    except (IndexError, ValueError):
-        raise RunError(f"{path}: no user and system seconds") from None
-
-
 def read_run(folder, name):
     """Figures and CPU seconds of one run, which must have exited 0."""
     status = folder / f"{name}.status"
@@ -77,13 +69,13 @@ def read_run(folder, name):
 
 # levels and the 1 dB point
 
-def available_dbm(amplitude):
-    """Available power of the 100 ohm differential source at this open-circuit amplitude."""
-    return 10 * math.log10(amplitude ** 2 / (8 * SOURCE_OHMS) / 1e-3)
-
-
 def available_mw(amplitude):
+    """Available power of the 100 ohm differential source at this open-circuit amplitude."""
     return amplitude ** 2 / (8 * SOURCE_OHMS) / 1e-3
+
+
+def available_dbm(amplitude):
+    return 10 * math.log10(available_mw(amplitude))
 
 
 def one_db_point(powers, gains_db):
