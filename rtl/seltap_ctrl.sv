@@ -1,19 +1,24 @@
 // Offset calibration sequencer of the Seltap mixer, clocked by clk_ctl (LO/32).
 // A rising edge on en mutes the RF input, pulses restart and then runs a 6-bit successive
 // approximation on the trim DAC code, MSB first, from the comparator decision dec.
-// When the search ends the mixer is unmuted and the code is held on code and trim until
+// With PATHS = 2 (the quadrature receiver) one search trims both paths: each strobe takes
+// one decision per path from its own comparator, so both codes settle in the same cycles.
+// Path k's code is bits 6k+5 to 6k of code and trim, and its decision is dec[k].
+// When the search ends the mixer is unmuted and the codes are held on code and trim until
 // en falls, which powers the sequencer down and resets it asynchronously.
-module seltap_ctrl (
-    input  logic       clk_ctl,
-    input  logic       en,
-    input  logic       dec,
-    output logic       mute,
-    output logic       restart,
-    output logic [5:0] code,
-    output logic       half,
-    output logic       strobe,
-    output logic       cal_done,
-    output logic [5:0] trim
+module seltap_ctrl #(
+    parameter int PATHS = 1
+) (
+    input  logic                 clk_ctl,
+    input  logic                 en,
+    input  logic [PATHS-1:0]     dec,
+    output logic                 mute,
+    output logic                 restart,
+    output logic [6*PATHS-1:0]   code,
+    output logic                 half,
+    output logic                 strobe,
+    output logic                 cal_done,
+    output logic [6*PATHS-1:0]   trim
 );
 
     // Sign convention: a higher code raises if_p - if_n (the DAC's + side takes the code, its
@@ -48,23 +53,25 @@ module seltap_ctrl (
     state_t state;
     logic [4:0] timer;
     logic [2:0] bit_index;
-    logic [5:0] code_q;
-    logic [5:0] trim_q;
+    logic [6*PATHS-1:0] code_q;
+    logic [6*PATHS-1:0] trim_q;
     logic mute_q;
     logic restart_q;
     logic half_q;
     logic strobe_q;
     logic done_q;
 
-    // Trial update
+    // Trial update of each path
     logic [5:0] bit_mask;
-    logic [5:0] decided;
-    logic [5:0] next_trial;
+    logic [6*PATHS-1:0] decided;
+    logic [6*PATHS-1:0] next_trial;
 
     always_comb begin
         bit_mask = 6'b000001 << bit_index;
-        decided = dec ? (code_q & ~bit_mask) : code_q;
-        next_trial = decided | (bit_mask >> 1);
+        for (int path = 0; path < PATHS; path++) begin
+            decided[6*path +: 6] = dec[path] ? (code_q[6*path +: 6] & ~bit_mask) : code_q[6*path +: 6];
+            next_trial[6*path +: 6] = decided[6*path +: 6] | (bit_mask >> 1);
+        end
     end
 
     // The decision is taken on the edge that ends the strobe, so the comparator has a whole
@@ -74,8 +81,8 @@ module seltap_ctrl (
             state <= CLEAR;
             timer <= 5'd0;
             bit_index <= 3'd5;
-            code_q <= MID_CODE;
-            trim_q <= MID_CODE;
+            code_q <= {PATHS{MID_CODE}};
+            trim_q <= {PATHS{MID_CODE}};
             mute_q <= 1'b1;
             restart_q <= 1'b1;
             half_q <= 1'b1;
