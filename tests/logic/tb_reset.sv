@@ -1,26 +1,29 @@
 // Unknown output bits of seltap_ctrl around power-down and reset
 `timescale 1ns / 1ps
 
-module tb_reset;
+module tb_reset #(
+    parameter int PATHS = 1
+);
 
     localparam real PERIOD = 35.56;
     localparam int BURSTS = 60;
     localparam int SEED = 20250611;
+    localparam int OUTPUT_BITS = 5 + 12 * PATHS;
 
     logic clk_ctl = 1'b0;
     logic en;
-    logic dec = 1'b0;
+    logic [PATHS-1:0] dec = '0;
     logic mute;
     logic restart;
-    logic [5:0] code;
+    logic [6*PATHS-1:0] code;
     logic half;
     logic strobe;
     logic cal_done;
-    logic [5:0] trim;
+    logic [6*PATHS-1:0] trim;
 
     always #(PERIOD / 2) clk_ctl = ~clk_ctl;
 
-    seltap_ctrl dut (
+    seltap_ctrl #(.PATHS(PATHS)) dut (
         .clk_ctl (clk_ctl),
         .en      (en),
         .dec     (dec),
@@ -39,7 +42,7 @@ module tb_reset;
 
     // Count output bits that are x or z
     task automatic check_outputs();
-        logic [16:0] outputs;
+        logic [OUTPUT_BITS-1:0] outputs;
         outputs = {mute, restart, code, half, strobe, cal_done, trim};
         checks++;
         for (int i = 0; i < $bits(outputs); i++)
@@ -50,9 +53,10 @@ module tb_reset;
     always @(posedge clk_ctl) if (armed) #1 check_outputs();
     always @(negedge clk_ctl) if (armed) check_outputs();
 
-    // Random decision, changed away from the clock edges
+    // Random decisions, changed away from the clock edges
     int dec_seed = SEED + 1;
-    always @(negedge clk_ctl) dec <= 1'($dist_uniform(dec_seed, 0, 1));
+    always @(negedge clk_ctl)
+        for (int path = 0; path < PATHS; path++) dec[path] <= 1'($dist_uniform(dec_seed, 0, 1));
 
     initial begin
         int seed;
@@ -83,6 +87,7 @@ module tb_reset;
         end
 
         repeat (8) @(posedge clk_ctl);
+        $display("reset_bits = %0d", OUTPUT_BITS);
         $display("reset_checks = %0d", checks);
         $display("reset_unknowns = %0d", unknowns);
         $finish;
