@@ -1,4 +1,4 @@
-# OpenROAD flow of seltap_ctrl on sky130hd
+# OpenROAD flow of seltap_ctrl with two paths on sky130hd
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 export DESIGN_NAME = seltap_ctrl
@@ -7,6 +7,10 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(wildcard $(abspath $(FLOW_DIR)/../rtl)/*.sv)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+
+# The quadrature receiver's controller: I and Q share one sequencer. slang takes the
+# parameter as -G PATHS=2, and the top keeps its name, so the reports stay where figures.py reads.
+export VERILOG_TOP_PARAMS = PATHS 2
 
 # Floorplan
 export DIE_AREA = 0 0 90 90
