@@ -5,7 +5,7 @@ CONFIG = signoff/seltap.toml
 SUPPLY_WINDOW = --start 1e-6 --stop 2e-6
 APT_TOOLS = ngspice:ngspice iverilog:iverilog vvp:iverilog
 
-.PHONY: deps test pytest signoff conversion cosim steps floor history supply_code0 linearity compression compression_runs
+.PHONY: deps test pytest signoff conversion cosim steps floor history phases supply_code0 linearity compression compression_runs
 
 # tools from Debian where the machine lacks them, Python packages from PyPI
 deps:
@@ -18,7 +18,8 @@ deps:
 	@command -v openroad >/dev/null 2>&1 && command -v yosys >/dev/null 2>&1 || { echo "OpenROAD and Yosys are not installed on this machine"; exit 1; }
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME does not hold the OpenROAD flow scripts"; exit 1; }
 
-# the test command: the project's own tests, then the whole sign-off
+# the test command: the project's own tests, then the whole sign-off of the core, the path and the
+# quadrature receiver
 test: pytest signoff
 
 pytest:
@@ -26,6 +27,7 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/seltap_iq.toml
 
 # the drawn core: its GDS is built into build/ and judged on its own by signoff/core.toml;
 # doc/core_layout.png is generated from that GDS by layout/core_png.py
@@ -107,6 +109,25 @@ history: deps layout
 		signoff sim build/history.toml history --corner $$corner --out build/signoff/history_$$corner \
 			> build/history_$$corner.log 2>&1 & done; wait
 	cat build/history_*.log
+
+# The quadrature receiver's phase arrangements at ss_cold and ff_hot (signoff/seltap_iq.toml's own
+# bench, one set of phases for both paths, against benches/quadrature_two_sets.sp, a second set for Q a
+# quarter period later), about 20 CPU-minutes each, recorded in runs/phases.md. Stretch rows make
+# signoff run both benches at these corners.
+PHASE_CORNERS = ss_cold ff_hot
+IQ_CONFIG = signoff/seltap_iq.toml
+phases: deps layout
+	mkdir -p build && { cat $(IQ_CONFIG); \
+	  printf '\n[[bench]]\nname = "quadrature_two_sets"\ndeck = "benches/quadrature_two_sets.sp"\n'; \
+	  sed -n '/^name = "quadrature"$$/,/^minutes/{/^post/p;/^minutes/p}' $(IQ_CONFIG); \
+	  for bench in quadrature quadrature_two_sets; do \
+	    printf '\n[[spec]]\nname = "%s_q_gain"\nfigure = "%s.gain_q_db"\nmin = 32\nstretch = true\n' $$bench $$bench; done; \
+	} > build/phases.toml
+	for corner in $(PHASE_CORNERS); do for bench in quadrature quadrature_two_sets; do \
+		/usr/bin/time -f "%U %S" -o build/phases_$${bench}_$$corner.cpu signoff sim build/phases.toml $$bench \
+			--corner $$corner --out build/signoff/phases_$${bench}_$$corner > build/phases_$${bench}_$$corner.log 2>&1 & \
+	done; done; wait
+	cat build/phases_*.log build/phases_*.cpu
 
 # P1dB and IIP3 estimates from the TA pair's transfer curve at the four corners, about 5 CPU-minutes
 # each with the TA's bias settled under every amplitude; recorded in runs/linearity.md

@@ -17,11 +17,19 @@ class Tones:
         """Fitted value at the middle of the window (the mean for a linear drift)."""
         return self.poly[0]
 
-    def at(self, freq):
+    def index(self, freq):
         index = int(np.argmin(np.abs(self.freqs - freq)))
         if not np.isclose(self.freqs[index], freq, rtol=1e-9, atol=0):
             raise MeasureError(f"{freq:g} Hz was not fitted")
-        return self.amplitude[index]
+        return index
+
+    def at(self, freq):
+        return self.amplitude[self.index(freq)]
+
+    def phasor(self, freq):
+        """Complex amplitude A exp(j phi) of the term A cos(2 pi f t + phi)."""
+        index = self.index(freq)
+        return self.amplitude[index] * np.exp(1j * self.phase[index])
 
 
 def fit(t, y, freqs, poly=1, weighted=True, rcond=1e-6):
