@@ -8,13 +8,8 @@ rs_p rfp_s rf_p 50
 rs_n rfn_s rf_n 50
 
 * the quadrature receiver on its own supply, bias input, LO, phases and source
-vsupply_iq vdd_iq 0 {vdd}
-vbias_rail_iq nbr_iq 0 {vdd}
-ib_iq nbr_iq nb_iq 40u
-dclamp_iq nb_iq nbr_iq dclamp
-vibias_iq nb_iq ibias_iq 0
+.include $ROOT/benches/iq_inputs.inc
 xlo_i lo_i_p lo_i_n lo_source
-xlo_q lo_q_p lo_q_n lo_source delay={tlo/4}
 xphases_iq iph_sa0 iph_sa1 iph_sa2 iph_sa3 iph_sb0 iph_sb1 iph_sb2 iph_sb3
 + iph_share0 iph_share1 iph_reset0 iph_reset1 iph_pre0 iph_pre1 rotation_phases
 vrf_iq_p iq_rfp_s 0 dc 0.9 sin(0.9 {arf/2} {flo+fif})
