@@ -39,8 +39,10 @@ vfc5 code5 0 {vdd}
 * core, mixer and dump nodes start at their settled state at code 100000, at the start of an
 * even frame at tt, from short runs of the conversion deck without a tone with the LO at T/4 and
 * at T/2 against the phases (extracted core, commit d9ab811 with these benches). I and the lone
-* path take the first, Q the second; they differ by about 1 mV of common mode. The tone then
-* settles from zero with the history and buffer poles, which takes the 0.3 us ahead of the window.
+* path take the first, Q the second; they differ by about 1 mV of common mode. This takes out
+* the common mode's settling. The tone's own start through the TA's R_f loop (0.5 us) still needs
+* the conversion bench's 0.6 us: fitted from 0.3 us, the phase of Q against I read 0.8 degrees
+* lower and the gain 0.1 dB lower than from 0.5 us on.
 .ic v(xdut.h_p)=0.3233 v(xdut.h_n)=0.3229 v(xdut.x_p)=0.3247 v(xdut.x_n)=0.3243
 .ic v(xdut.b_p)=0.3200 v(xdut.b_n)=0.3195 v(xdut.dump_p)=0.3249 v(xdut.dump_n)=0.3245
 .ic v(xdut.xcore.ra0_p)=0.3198 v(xdut.xcore.ra0_n)=0.3194 v(xdut.xcore.ra1_p)=0.3198 v(xdut.xcore.ra1_n)=0.3194
@@ -66,7 +68,7 @@ save v(rf_p) v(rf_n) v(if_p) v(if_n) v(iq_rfp_s) v(iq_rfn_s) v(iq_rf_p) v(iq_rf_
 + v(if_i_p) v(if_i_n) v(if_q_p) v(if_q_n) v(vdd_iq) i(vsupply_iq) v(ibias_iq) i(vibias_iq)
 + v(xiq.xi.xmix.lo) v(xiq.xi.xmix.lob) v(xiq.xq.xmix.lo) v(xiq.xq.xmix.lob) v(xiq.xi.sa1) v(xiq.xq.sa1)
 + v(xiq.xi.sa2) v(xiq.xq.sa2)
-tran 20p 2.3u 0 40p
+tran 20p 2.6u 0 40p
 set wr_singlescale
 set wr_vecnames
 wrdata quadrature.txt v(rf_p) v(rf_n) v(if_p) v(if_n) v(iq_rfp_s) v(iq_rfn_s) v(iq_rf_p) v(iq_rf_n)

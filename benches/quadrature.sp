@@ -7,7 +7,7 @@
 * One set of phases serves both paths, and LO_I and the phases keep the single path's timing at
 * the pins. The phase drivers delay the phases about 80 ps more than the LO buffers delay the LO,
 * which puts every slot boundary inside the quarter period where both mixer nodes sit on their
-* dump nodes at the gates, 15 to 27 ps from its edges at ff_hot and ss_cold (make phases).
+* dump nodes at the gates, with margins in make phases.
 
 xiq vdd_iq 0 iq_rf_p iq_rf_n lo_i_p lo_i_n lo_q_p lo_q_n
 + iph_sa0 iph_sa1 iph_sa2 iph_sa3 iph_sb0 iph_sb1 iph_sb2 iph_sb3

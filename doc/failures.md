@@ -115,3 +115,6 @@ With the earlier cells (TA at 1.46 mA, V_cm from 400 uA into 750 ohm, C_H 3.15 p
 
 ## Planted fault no longer applied after the OTA change
 The first CI run after the OTA's nulling resistor moved from l = 5 to 7 um ended SIGNOFF FAIL: the patch of the fault ota_miller_quarter carried the old resistor line as context, so it no longer applied and the fault check could not run. The patch was made again against the new cell. With it the output OTA keeps 16 to 22 degrees of phase margin (bench stability at tt and ff_hot), so ota_stability fails as intended.
+
+## Quadrature: slot boundaries placed from the pins' timing
+The first quadrature bench moved LO_I an eighth of a period earlier against the phases, so that the slot boundaries would sit in the middle of the quarter period where both mixer nodes are on their dump nodes, as counted at the pins. At the switch gates the boundaries sat late in that quarter: the phase drivers, which drive the core's switch rows, delay the phases about 80 ps more than the LO buffers delay the LO. The new phase rose 34 ps after I's LO at tt, 113 ps after it at ss_cold and 4 ps after it at ff_hot, while Q's LO fell 154 to 184 ps before the old phase (a first version of the bench quadrature with LO_I at T/8, one run each at tt, ss_cold and ff_hot on the cells of commit d9ab811; the version was not committed). The I/Q balance did not show it (0.04 dB and 0.23 degrees, 50 dB of image rejection at all three corners), because the charge that I integrates during the gap still reaches its history node. The bench now measures both margins at the gates. The offset that balances the worst corners lies 6 ps from the single path's own timing, so LO_I and the phases keep that timing at the pins and only LO_Q is added.
