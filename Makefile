@@ -25,9 +25,15 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The quadrature receiver's two-path run is the longest single simulation, so its configuration
+# starts first and runs beside the path's; its log is printed once both have ended.
 signoff:
-	signoff run $(CONFIG)
-	signoff run signoff/seltap_iq.toml
+	mkdir -p build
+	signoff run signoff/seltap_iq.toml > build/seltap_iq.signoff.log 2>&1 & iq=$$!; \
+	signoff run $(CONFIG); path=$$?; \
+	wait $$iq; quadrature=$$?; \
+	cat build/seltap_iq.signoff.log; \
+	exit $$(( path || quadrature ))
 
 # the drawn core: its GDS is built into build/ and judged on its own by signoff/core.toml;
 # doc/core_layout.png is generated from that GDS by layout/core_png.py
