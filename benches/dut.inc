@@ -14,7 +14,7 @@ vibias nb ibias 0
 xdut vdd 0 rf_p rf_n lo_p lo_n ph_sa0 ph_sa1 ph_sa2 ph_sa3 ph_sb0 ph_sb1 ph_sb2 ph_sb3
 + ph_share0 ph_share1 ph_reset0 ph_reset1 ph_pre0 ph_pre1
 + ibias en mute restart code0 code1 code2 code3 code4 code5 half strobe
-+ if_p if_n dec seltap
++ if_p if_n dec vbpt seltap
 cl_p if_p 0 2p
 cl_n if_n 0 2p
 

@@ -15,10 +15,10 @@
 * the last 10% of the record, where the measurement refuses to read a settling time.
 .control
 set num_threads=1
-save v(xdut.gn_p) v(xdut.gn_n) v(xdut.xta_p.o) v(xdut.xta_n.o) v(xdut.vbp) v(xdut.vbpt) v(xdut.vcasn) v(xdut.vcm) v(xdut.vstep)
+save v(xdut.gn_p) v(xdut.gn_n) v(xdut.xta_p.o) v(xdut.xta_n.o) v(xdut.vbp) v(vbpt) v(xdut.vcasn) v(xdut.vcm) v(xdut.vstep)
 tran 20p 1.3u 0 40p
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(xdut.gn_p) v(xdut.gn_n) v(xdut.xta_p.o) v(xdut.xta_n.o) v(xdut.vbp) v(xdut.vbpt) v(xdut.vcasn) v(xdut.vcm) v(xdut.vstep)
+wrdata startup.txt v(xdut.gn_p) v(xdut.gn_n) v(xdut.xta_p.o) v(xdut.xta_n.o) v(xdut.vbp) v(vbpt) v(xdut.vcasn) v(xdut.vcm) v(xdut.vstep)
 .endc
 .end

@@ -19,14 +19,14 @@ cl_qn if_q_n 0 2p
 
 .control
 set num_threads=1
-save v(xiq.xi.gn_p) v(xiq.xi.gn_n) v(xiq.xi.xta_p.o) v(xiq.xi.xta_n.o) v(xiq.xi.vbp) v(xiq.xi.vbpt)
+save v(xiq.xi.gn_p) v(xiq.xi.gn_n) v(xiq.xi.xta_p.o) v(xiq.xi.xta_n.o) v(xiq.xi.vbp) v(xiq.vbpt)
 + v(xiq.xi.vcasn) v(xiq.xi.vcm) v(xiq.xi.vstep) v(xiq.xq.gn_p) v(xiq.xq.gn_n) v(xiq.xq.xta_p.o)
-+ v(xiq.xq.xta_n.o) v(xiq.xq.vbp) v(xiq.xq.vbpt) v(xiq.xq.vcasn) v(xiq.xq.vcm) v(xiq.xq.vstep)
++ v(xiq.xq.xta_n.o) v(xiq.xq.vbp) v(xiq.xq.vcasn) v(xiq.xq.vcm) v(xiq.xq.vstep)
 tran 20p 1.3u 0 40p
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(xiq.xi.gn_p) v(xiq.xi.gn_n) v(xiq.xi.xta_p.o) v(xiq.xi.xta_n.o) v(xiq.xi.vbp) v(xiq.xi.vbpt)
+wrdata startup.txt v(xiq.xi.gn_p) v(xiq.xi.gn_n) v(xiq.xi.xta_p.o) v(xiq.xi.xta_n.o) v(xiq.xi.vbp) v(xiq.vbpt)
 + v(xiq.xi.vcasn) v(xiq.xi.vcm) v(xiq.xi.vstep) v(xiq.xq.gn_p) v(xiq.xq.gn_n) v(xiq.xq.xta_p.o)
-+ v(xiq.xq.xta_n.o) v(xiq.xq.vbp) v(xiq.xq.vbpt) v(xiq.xq.vcasn) v(xiq.xq.vcm) v(xiq.xq.vstep)
++ v(xiq.xq.xta_n.o) v(xiq.xq.vbp) v(xiq.xq.vcasn) v(xiq.xq.vcm) v(xiq.xq.vstep)
 .endc
 .end

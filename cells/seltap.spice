@@ -3,8 +3,10 @@
 + ph_sa0 ph_sa1 ph_sa2 ph_sa3 ph_sb0 ph_sb1 ph_sb2 ph_sb3
 + ph_share0 ph_share1 ph_reset0 ph_reset1 ph_pre0 ph_pre1
 + ibias en mute restart code0 code1 code2 code3 code4 code5 half strobe
-+ if_p if_n dec
++ if_p if_n dec vbpt
 
+* vbpt, the TAs' PMOS gate line, is a port so that the quadrature receiver can join both paths'
+* lines; a lone path leaves it on its own
 xbias ibias en vbp vbpt vbpt vcasn vcm vstep vdd vss bias
 
 * transconductors
