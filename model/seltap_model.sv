@@ -2,10 +2,13 @@
 // The DAC precharges side p with the code and side n with its complement and the half unit;
 // one code up moves the differential precharge by dac_step_v and the half unit by half_ratio
 // of that. The comparator decides on if_p - if_n plus its offset at each strobe, with its own
-// sign and delay.
+// sign and delay. A second path (Q of the quadrature receiver) takes the parameters whose names
+// begin with PREFIX.
 `timescale 1ns / 1fs
 
-module seltap_model (
+module seltap_model #(
+    parameter PREFIX = ""
+) (
     input  logic       lo,
     input  logic       en,
     input  logic       mute,
@@ -27,14 +30,16 @@ module seltap_model (
     real cmp_offset;
     real cmp_delay_ns;
     real cmp_sign;
+    string prefix;
 
     initial begin
-        vcm = lookup("vcm_v");
-        dac_step = lookup("dac_step_v");
-        half_ratio = lookup("half_ratio");
-        cmp_offset = lookup("cmp_offset_v");
-        cmp_delay_ns = lookup("cmp_delay_s") * 1.0e9;
-        cmp_sign = lookup("cmp_sign");
+        prefix = PREFIX;
+        vcm = lookup({prefix, "vcm_v"});
+        dac_step = lookup({prefix, "dac_step_v"});
+        half_ratio = lookup({prefix, "half_ratio"});
+        cmp_offset = lookup({prefix, "cmp_offset_v"});
+        cmp_delay_ns = lookup({prefix, "cmp_delay_s"}) * 1.0e9;
+        cmp_sign = lookup({prefix, "cmp_sign"});
     end
 
     // DAC precharge of each side
@@ -48,10 +53,10 @@ module seltap_model (
         precharge_n = vcm - 0.5 * dac_step * code_offset - (half ? half_ratio * dac_step : 0.0);
     end
 
-    seltap_side #(.SIDE("p")) side_p (
+    seltap_side #(.SIDE("p"), .PREFIX(PREFIX)) side_p (
         .lo(lo), .en(en), .mute(mute), .rf(rf_p), .precharge(precharge_p), .out(if_p)
     );
-    seltap_side #(.SIDE("n")) side_n (
+    seltap_side #(.SIDE("n"), .PREFIX(PREFIX)) side_n (
         .lo(lo), .en(en), .mute(mute), .rf(rf_n), .precharge(precharge_n), .out(if_n)
     );
 

@@ -7,7 +7,8 @@
 `timescale 1ns / 1fs
 
 module seltap_side #(
-    parameter string SIDE = "p"
+    parameter string SIDE = "p",
+    parameter PREFIX = ""
 ) (
     input  logic lo,
     input  logic en,
@@ -36,22 +37,27 @@ module seltap_side #(
     real follow_out;
     real follow_dump;
 
+    // Icarus cannot pass a string-typed parameter on, so PREFIX is untyped; copying it into a
+    // string drops the NUL byte that an empty one holds.
+    string prefix;
+
     initial begin
-        f_lo = lookup("f_lo_hz");
-        gm = lookup({"conv_gm_", SIDE, "_s"});
-        mute_ratio = lookup("mute_ratio");
-        g_hd = lookup({"g_hd_", SIDE, "_s"});
+        prefix = PREFIX;
+        f_lo = lookup({prefix, "f_lo_hz"});
+        gm = lookup({prefix, "conv_gm_", SIDE, "_s"});
+        mute_ratio = lookup({prefix, "mute_ratio"});
+        g_hd = lookup({prefix, "g_hd_", SIDE, "_s"});
         // The TA's coupling capacitor, held on its TA side at the IF, adds c_if to H there
-        c_h = lookup({"c_h_", SIDE, "_f"});
-        c_if = lookup({"c_if_", SIDE, "_f"});
+        c_h = lookup({prefix, "c_h_", SIDE, "_f"});
+        c_if = lookup({prefix, "c_if_", SIDE, "_f"});
         c_h += c_if;
-        c_r = lookup({"c_r_", SIDE, "_f"});
-        c_b = lookup({"c_b_", SIDE, "_f"});
-        os_out = lookup({"os_out_", SIDE, "_v"});
-        os_dump = lookup({"os_dump_", SIDE, "_v"});
-        fu_out = lookup({"fu_out_", SIDE, "_hz"});
-        fu_dump = lookup({"fu_dump_", SIDE, "_hz"});
-        vcm = lookup("vcm_v");
+        c_r = lookup({prefix, "c_r_", SIDE, "_f"});
+        c_b = lookup({prefix, "c_b_", SIDE, "_f"});
+        os_out = lookup({prefix, "os_out_", SIDE, "_v"});
+        os_dump = lookup({prefix, "os_dump_", SIDE, "_v"});
+        fu_out = lookup({prefix, "fu_out_", SIDE, "_hz"});
+        fu_dump = lookup({prefix, "fu_dump_", SIDE, "_hz"});
+        vcm = lookup({prefix, "vcm_v"});
 
         // A single-pole follower closes this share of its error in one LO cycle
         follow_out = 1.0 - $exp(-2.0 * 3.141592653589793 * fu_out / f_lo);
