@@ -109,6 +109,24 @@ def settle_time(record, tolerance):
     return settled - record.t_en
 
 
+def search_time(name, record, sweep, comparator_offset):
+    """Settling time from en of a search, or None, with the reason on stderr, where it gives no time.
+
+    A search that ends more than one code from the best code of the sweep has not converged."""
+    best = best_code(sweep, comparator_offset)
+    if not record.cal_done:
+        print(f"calibration {name}: cal_done never rose", file=sys.stderr)
+        return None
+    if abs(record.trim - best) > 1:
+        print(f"calibration {name}: final code {record.trim} is {abs(record.trim - best)} codes "
+              f"from the best code {best}; no time is given", file=sys.stderr)
+        return None
+    time = settle_time(record, abs(lsb(sweep)) / 2)
+    print(f"calibration {name}: final code {record.trim}, best code {best}, "
+          f"settled {1e6 * time:.3f} us after en", file=sys.stderr)
+    return time
+
+
 def compile_benches(work):
     simulate.compile_bench("tb_calibration", work, with_rtl=True)
     simulate.compile_bench("tb_sweep", work)
@@ -229,22 +247,14 @@ def main(argv=None):
     report("final_code", plain.trim)
     report("lsb_mv", 1e3 * lsb(plain_sweep))
 
-    # Calibration time with the offset moved both ways. A search that ends more than one
-    # code from the best code has not converged, so it gets no time.
+    # Calibration time with the offset moved both ways
     times = []
     for name, extra in (("plus", ADDED_OFFSET), ("minus", -ADDED_OFFSET)):
         record, sweep = run_search(params, work, name, extra)
-        best = best_code(sweep, params["cmp_offset_v"])
-        if not record.cal_done:
-            print(f"calibration {name}: cal_done never rose", file=sys.stderr)
+        time = search_time(name, record, sweep, params["cmp_offset_v"])
+        if time is None:
             return
-        if abs(record.trim - best) > 1:
-            print(f"calibration {name}: final code {record.trim} is {abs(record.trim - best)} codes "
-                  f"from the best code {best}; no time is given", file=sys.stderr)
-            return
-        times.append(settle_time(record, abs(lsb(sweep)) / 2))
-        print(f"calibration {name}: final code {record.trim}, best code {best}, "
-              f"settled {1e6 * times[-1]:.3f} us after en", file=sys.stderr)
+        times.append(time)
     report("time_us", 1e6 * max(times))
 
 
