@@ -198,6 +198,30 @@ model_curves: deps layout
 		|| exit 1; done
 	cat build/curves_*.log
 
+# the quadrature model's image rejection against IF at tt and ss_hot over 20 mismatch samples,
+# both paths calibrated, recorded in runs/image_rejection.md and runs/image_rejection.csv. The
+# transistor figure at 0.5 MHz comes from the quadrature bench's log or values.csv when
+# TRANSISTOR_IQ names it (and TRANSISTOR_IQ_ROW the row, for a values.csv).
+IMAGE_IFS = 0.1e6,0.15e6,0.2e6,0.3e6,0.5e6,0.7e6,1e6,1.5e6,2e6,3e6,5e6
+IMAGE_CORNERS = tt ss_hot
+IMAGE_SAMPLES = 20
+TRANSISTOR_IQ ?=
+TRANSISTOR_IQ_ROW ?=
+.PHONY: image_rejection
+image_rejection: deps layout
+	mkdir -p build && { cat $(CONFIG); printf '\n[[bench]]\nname = "image_rejection"\ncommand = "python3 -m model.quadrature --image-if %s"\ncell = $(MODEL_CELLS)\nminutes = 30\n' \
+		"$(IMAGE_IFS)"; } > build/image_rejection.toml
+	for corner in $(IMAGE_CORNERS); do \
+		/usr/bin/time -f "%U %S" -o build/image_rejection_$$corner.cpu signoff sim build/image_rejection.toml image_rejection \
+			--corner $$corner --samples $(IMAGE_SAMPLES) -j 2 --out build/signoff/image_rejection_$$corner \
+			> build/image_rejection_$$corner.log 2>&1 || { cat build/image_rejection_$$corner.log; exit 1; }; done
+	$(PYTHON) tools/image_rejection.py --ifs $(IMAGE_IFS) --corners $(IMAGE_CORNERS) --samples $(IMAGE_SAMPLES) \
+		--dir build/signoff --cpu $(foreach corner,$(IMAGE_CORNERS),build/image_rejection_$(corner).cpu) \
+		--commit $$(git rev-parse --short HEAD) $(if $(TRANSISTOR_IQ),--transistor $(TRANSISTOR_IQ)) \
+		$(if $(TRANSISTOR_IQ_ROW),--transistor-row $(TRANSISTOR_IQ_ROW)) \
+		--out runs/image_rejection.md --csv runs/image_rejection.csv
+	cat runs/image_rejection.md
+
 # the datasheet's curves, drawn from the recorded runs (runs/model_*.csv and runs/model_params_tt.txt)
 plots: deps
 	$(PYTHON) -m pip install --quiet matplotlib

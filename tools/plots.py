@@ -70,6 +70,28 @@ def calibration_trace(runs, out):
     figure.savefig(out)
 
 
+def image_rejection(runs, out):
+    """Worst and median of the mismatch samples at each IF, one colour per corner."""
+    rows = read_csv(runs / "image_rejection.csv")
+    figure, axes = small_figure()
+    for corner, label in CORNERS.items():
+        chosen = [row for row in rows if row["corner"] == corner]
+        if not chosen:
+            raise SystemExit(f"plots: {runs / 'image_rejection.csv'} has no rows at {corner}")
+        freqs = [float(row["if_mhz"]) for row in chosen]
+        line, = axes.semilogx(freqs, [float(row["worst_db"]) for row in chosen], marker="o", markersize=3,
+                              label=f"{label}, worst")
+        axes.semilogx(freqs, [float(row["median_db"]) for row in chosen], linestyle=":", color=line.get_color(),
+                      label=f"{label}, median")
+    axes.axhline(30, color="grey", linestyle="--", linewidth=1)
+    axes.set_xlabel("IF (MHz)")
+    axes.set_ylabel("Image rejection (dB)")
+    axes.set_title("Image rejection over the mismatch samples, model, calibrated", fontsize=10)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=ROOT / "runs", type=Path)
@@ -81,6 +103,7 @@ def main():
                   ("Blocker offset from f_LO (MHz)", "Rejection (dB)", "Blocker rejection, model"),
                   args.out / "rejection.png")
     calibration_trace(args.runs, args.out / "calibration.png")
+    image_rejection(args.runs, args.out / "image_rejection.png")
 
 
 if __name__ == "__main__":
