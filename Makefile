@@ -199,7 +199,8 @@ model_curves: deps layout
 	cat build/curves_*.log
 
 # the quadrature model's image rejection against IF at tt and ss_hot over 20 mismatch samples,
-# both paths calibrated, recorded in runs/image_rejection.md and runs/image_rejection.csv. The
+# both paths calibrated, and at tt without mismatch, recorded in runs/image_rejection.md and
+# runs/image_rejection.csv. The
 # transistor figure at 0.5 MHz comes from the quadrature bench's log or values.csv when
 # TRANSISTOR_IQ names it (and TRANSISTOR_IQ_ROW the row, for a values.csv).
 IMAGE_IFS = 0.1e6,0.15e6,0.2e6,0.3e6,0.5e6,0.7e6,1e6,1.5e6,2e6,3e6,5e6
@@ -215,8 +216,11 @@ image_rejection: deps layout
 		/usr/bin/time -f "%U %S" -o build/image_rejection_$$corner.cpu signoff sim build/image_rejection.toml image_rejection \
 			--corner $$corner --samples $(IMAGE_SAMPLES) -j 2 --out build/signoff/image_rejection_$$corner \
 			> build/image_rejection_$$corner.log 2>&1 || { cat build/image_rejection_$$corner.log; exit 1; }; done
+	/usr/bin/time -f "%U %S" -o build/image_rejection_plain.cpu signoff sim build/image_rejection.toml image_rejection \
+		--corner tt --out build/signoff/image_rejection_plain \
+		> build/image_rejection_plain.log 2>&1 || { cat build/image_rejection_plain.log; exit 1; }
 	$(PYTHON) tools/image_rejection.py --ifs $(IMAGE_IFS) --corners $(IMAGE_CORNERS) --samples $(IMAGE_SAMPLES) \
-		--dir build/signoff --cpu $(foreach corner,$(IMAGE_CORNERS),build/image_rejection_$(corner).cpu) \
+		--dir build/signoff --cpu $(foreach run,$(IMAGE_CORNERS) plain,build/image_rejection_$(run).cpu) \
 		--commit $$(git rev-parse --short HEAD) $(if $(TRANSISTOR_IQ),--transistor $(TRANSISTOR_IQ)) \
 		$(if $(TRANSISTOR_IQ_ROW),--transistor-row $(TRANSISTOR_IQ_ROW)) \
 		--out runs/image_rejection.md --csv runs/image_rejection.csv

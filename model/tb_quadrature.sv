@@ -39,9 +39,10 @@ module tb_quadrature;
 
     // LO_I, LO_Q a quarter period later, and clk_ctl rising at the start of every frame of 32
     // LO_I cycles. Each LO cycle is cut into QUIET_STEPS intervals, or TONE_STEPS from the first
-    // cycle that starts with the tone on, which take the tone at their midpoints, so the model integrates it by the midpoint rule.
-    // Every step waits for its absolute time: a delay of t_lo / 32 rounds to the femtosecond, and
-    // summing those would pull the LO about 6 kHz off, which is 6% of a 0.1 MHz IF.
+    // cycle that starts with the tone on, which take the tone at their midpoints, so the model
+    // integrates it by the midpoint rule. Every step waits until its absolute time, because a
+    // delay of t_lo / 32 rounds to the femtosecond, and summing those would pull the LO about
+    // 6 kHz high, 6% of a 0.1 MHz IF.
     int unsigned lo_count = 0;
 
     initial begin

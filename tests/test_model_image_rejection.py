@@ -92,7 +92,7 @@ def test_bad_runs_fail(tmp_path, damage):
     elif damage == "extra_sample":
         shutil.copytree(tt / "tt_sample_3", tt / "tt_sample_4")
     elif damage == "no_plain":
-        shutil.rmtree(tt / "tt")
+        shutil.rmtree(folder / "image_rejection_plain")
     else:
         (folder / "tt.cpu").write_text("Command terminated\n")
     out = tmp_path / "out.md"

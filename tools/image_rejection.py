@@ -153,7 +153,7 @@ def transistor_text(args, plain):
 def report(args):
     results = {corner: read_runs(Path(args.dir) / f"{BENCH}_{corner}" / "spec" / BENCH, corner, args.samples, args.ifs)
                for corner in args.corners}
-    plain = read_figures(Path(args.dir) / f"{BENCH}_tt" / "spec" / BENCH / "tt" / "command.log")
+    plain = read_figures(Path(args.dir) / f"{BENCH}_plain" / "spec" / BENCH / "tt" / "command.log")
     name = f"image_rejection_{mhz_name(TRANSISTOR_IF)}_db"
     if name not in plain:
         raise ReportError(f"the plain run at tt has no {name}")
@@ -234,7 +234,8 @@ def report(args):
         "",
         "It writes build/image_rejection.toml (signoff/seltap.toml with the image_rejection bench, "
         "`python3 -m model.quadrature --image-if ...`) and runs `signoff sim build/image_rejection.toml "
-        f"image_rejection --corner CORNER --samples {args.samples} -j 2` at {' and '.join(args.corners)}. "
+        f"image_rejection --corner CORNER --samples {args.samples} -j 2` at {' and '.join(args.corners)}, and the "
+        "same at tt without --samples for the plain run. "
         "`make image_rejection TRANSISTOR_IQ=FILE` adds the transistor figure from the quadrature bench's "
         "log or values.csv (with TRANSISTOR_IQ_ROW naming its row). This file and runs/image_rejection.csv "
         "are written by tools/image_rejection.py.",
@@ -247,7 +248,8 @@ def main(argv=None):
     parser.add_argument("--ifs", type=frequency_list, required=True, help="IFs in Hz, commas between them")
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--samples", type=int, required=True)
-    parser.add_argument("--dir", required=True, help="the folder holding image_rejection_CORNER/ of each corner")
+    parser.add_argument("--dir", required=True,
+                        help="the folder holding image_rejection_CORNER/ of each corner and image_rejection_plain/")
     parser.add_argument("--cpu", nargs="+", required=True, help="'user system' seconds from /usr/bin/time")
     parser.add_argument("--commit", required=True)
     parser.add_argument("--transistor", help="values.csv or log of the transistor quadrature bench at tt")
