@@ -44,7 +44,11 @@ def test_report_without_the_transistor_figure(tmp_path):
     text, table = report(tmp_path)
     assert "| 0.5 | 29.1 | 2 | 36.2 | 31.5 | 1 | 35.0 |" in text
     assert "| 2 | 29.4 | 2 | 36.0 | 25.5 | 2 | 33.0 |" in text
-    assert "at 3 of 4 points (tt at 0.5 MHz, tt at 2 MHz, ss_hot at 2 MHz)" in text
+    assert "below the 30 dB row at tt at 0.5 MHz, tt at 2 MHz, ss_hot at 2 MHz." in text
+    assert "At 0.5 MHz, 1 of 3 samples at tt and 0 of 3 samples at ss_hot are below it." in text
+    # 0.3 degrees alone (ss_hot sample 2), and 0.61 dB alone (tt sample 2)
+    assert "largest phase error there, 0.30 degrees, would alone allow 52 dB" in text
+    assert "largest gain ratio, 0.61 dB, 29.1 dB" in text
     assert "| tt | -0.100 to 0.610 | 0.130 to 0.150 |" in text
     assert "The transistor figure was not given" in text
     assert "plain run at tt, with both paths alike, reads the 80 dB ceiling" in text

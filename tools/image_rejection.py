@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.curves import mhz_name  # noqa: E402
-from model.quadrature import CEILING_DB, Q_SEED_OFFSET, frequency_list  # noqa: E402
+from model.quadrature import CEILING_DB, Q_SEED_OFFSET, frequency_list, image_rejection_db  # noqa: E402
 
 LIMIT_DB = 30.0
 ROW_SAMPLES = 20
@@ -190,11 +190,20 @@ def report(args):
 
     failing = [f"{corner} at {f_if / 1e6:g} MHz" for corner in args.corners for f_if in args.ifs
                if worst(results[corner][f_if])[0] < LIMIT_DB]
-    if failing:
-        verdict = (f"The worst sample falls below the {LIMIT_DB:g} dB row at {len(failing)} of "
-                   f"{len(args.ifs) * len(args.corners)} points ({', '.join(failing)}).")
+    if len(failing) == len(args.corners) * len(args.ifs):
+        verdict = f"The worst sample falls below the {LIMIT_DB:g} dB row at every IF and corner listed."
+    elif failing:
+        verdict = f"The worst sample falls below the {LIMIT_DB:g} dB row at {', '.join(failing)}."
     else:
         verdict = f"Every sample holds the {LIMIT_DB:g} dB row at every IF and corner listed."
+    below = [f"{sum(value[0] < LIMIT_DB for value in results[corner][TRANSISTOR_IF].values())} of {args.samples} "
+             f"samples at {corner}" for corner in args.corners]
+    verdict += f" At {TRANSISTOR_IF / 1e6:g} MHz, {' and '.join(below)} are below it."
+    phase = max(abs(value[2]) for corner in args.corners for value in results[corner][TRANSISTOR_IF].values())
+    gain = max(abs(value[1]) for corner in args.corners for value in results[corner][TRANSISTOR_IF].values())
+    verdict += (f" The largest phase error there, {phase:.2f} degrees, would alone allow "
+                f"{image_rejection_db(1.0, math.radians(phase)):.0f} dB, and the largest gain ratio, {gain:.2f} dB, "
+                f"{image_rejection_db(10 ** (gain / 20), 0.0):.1f} dB.")
 
     lines = [
         "# Image rejection of the quadrature model",
