@@ -84,9 +84,10 @@ def image_rejection(runs, out):
         axes.semilogx(freqs, [float(row["median_db"]) for row in chosen], linestyle=":", color=line.get_color(),
                       label=f"{label}, median")
     axes.axhline(30, color="grey", linestyle="--", linewidth=1)
+    axes.set_xticks([0.1, 0.2, 0.5, 1, 2, 5], labels=["0.1", "0.2", "0.5", "1", "2", "5"])
     axes.set_xlabel("IF (MHz)")
     axes.set_ylabel("Image rejection (dB)")
-    axes.set_title("Image rejection over the mismatch samples, model, calibrated", fontsize=10)
+    axes.set_title("Image rejection of the mismatch samples, model", fontsize=10)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out)
