@@ -12,7 +12,7 @@ DECKS = Path(__file__).parent / "blocks"
 ROOT = Path(__file__).resolve().parent.parent
 
 FIGURES = {
-    "ta": ["gm_p_s", "gm_n_s", "conv_gm_p_s", "conv_gm_n_s", "mute_ratio", "g_hd_p_s", "g_hd_n_s",
+    "ta": ["vbpt_v", "gm_p_s", "gm_n_s", "conv_gm_p_s", "conv_gm_n_s", "mute_ratio", "g_hd_p_s", "g_hd_n_s",
            "c_if_p_f", "c_if_n_f"],
     "ota": ["os_out_p_v", "os_out_n_v", "os_dump_p_v", "os_dump_n_v",
             "fu_out_p_hz", "fu_out_n_hz", "fu_dump_p_hz", "fu_dump_n_hz"],
@@ -46,13 +46,20 @@ class BlockError(RuntimeError):
     """A block run that failed or printed figures that cannot be trusted."""
 
 
-def deck_text(name, header, netlist, root, source=None):
+def deck_text(name, header, netlist, root, source=None, overrides=None):
     """The runnable deck: the title line, the corner header and the cells, then the deck's body.
 
-    The deck is model/blocks/NAME.sp unless another source file is given."""
+    The deck is model/blocks/NAME.sp unless another source file is given. Overrides are .param
+    values set ahead of the control block, after the deck's own."""
     text = Path(source or DECKS / f"{name}.sp").read_text()
     title, _, body = text.partition("\n")
     body = body.replace("$ROOT", str(root))
+    if overrides:
+        lines = "".join(f".param {key}={value:.9g}\n" for key, value in overrides.items())
+        head, control, rest = body.partition("\n.control\n")
+        if not control:
+            raise BlockError(f"{name}: no .control block to set {', '.join(overrides)} ahead of")
+        body = f"{head}\n{lines}.control\n{rest}"
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
@@ -84,10 +91,10 @@ def parse(text, expected, deck="deck"):
     return figures
 
 
-def run_deck(name, folder, header, netlist, root):
+def run_deck(name, folder, header, netlist, root, overrides=None):
     """Runs one deck in folder, returns (figures, CPU seconds)."""
     path = folder / f"{name}.sp"
-    path.write_text(deck_text(name, header, netlist, root))
+    path.write_text(deck_text(name, header, netlist, root, overrides=overrides))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -100,8 +107,10 @@ def run_deck(name, folder, header, netlist, root):
     return parse(result.stdout, FIGURES[name], name), cpu
 
 
-def run_blocks(work_dir, header, netlist, root=ROOT, decks=None, cpu=None):
-    """Runs the block decks in work_dir/blocks and returns every figure as {name: value}."""
+def run_blocks(work_dir, header, netlist, root=ROOT, decks=None, cpu=None, overrides=None):
+    """Runs the block decks in work_dir/blocks and returns every figure as {name: value}.
+
+    overrides maps a deck's name to .param values that replace the deck's own."""
     folder = Path(work_dir) / "blocks"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -112,7 +121,8 @@ def run_blocks(work_dir, header, netlist, root=ROOT, decks=None, cpu=None):
             raise BlockError(f"missing {path}")
     params = {}
     for name in decks or FIGURES:
-        figures, seconds = run_deck(name, folder, header, netlist, Path(root).resolve())
+        figures, seconds = run_deck(name, folder, header, netlist, Path(root).resolve(),
+                                    (overrides or {}).get(name))
         if cpu is not None:
             cpu[name] = seconds
         for key, value in figures.items():

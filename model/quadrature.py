@@ -44,7 +44,11 @@ def q_header(header, work, offset=Q_SEED_OFFSET):
 
 
 def path_parameters(work):
-    """Block runs of the I path at the run's own seed and of the Q path at the moved seed."""
+    """Block runs of the I path at the run's own seed and of the Q path at the moved seed.
+
+    Both paths' TA gate lines are joined in seltap_iq, so the Q path's TA run holds vbpt at the
+    level of I's. The joined line sits near the mean of the two replica loops' own levels; I's
+    level stands in for it, which moves both TAs alike and so leaves their ratio."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -55,7 +59,8 @@ def path_parameters(work):
     print(f"quadrature: the Q path's block runs take seed {seed}", file=sys.stderr)
     try:
         params_i = blocks.run_blocks(work, header, netlist, simulate.ROOT)
-        params_q = blocks.run_blocks(q_folder, header_q, netlist, simulate.ROOT)
+        held = {"ta": {"bpt_hold_r": 1e-3, "bpt_hold_v": params_i["vbpt_v"]}}
+        params_q = blocks.run_blocks(q_folder, header_q, netlist, simulate.ROOT, overrides=held)
     except blocks.BlockError as error:
         raise MeasureError(f"block runs: {error}") from error
     return params_i, params_q

@@ -54,6 +54,26 @@ def test_deck_text(tmp_path):
     assert ".subckt" not in text.lower() and ".lib" not in text.lower()
 
 
+def test_deck_overrides_follow_the_decks_own_values(tmp_path):
+    text = blocks.deck_text("ta", tmp_path / "h.spice", tmp_path / "c.spice", tmp_path,
+                            overrides={"bpt_hold_r": 1e-3, "bpt_hold_v": 0.6125})
+    lines = text.splitlines()
+    own = lines.index(".param bpt_hold_r=1e12 bpt_hold_v=0")
+    held = lines.index(".param bpt_hold_v=0.6125")
+    assert own < lines.index(".param bpt_hold_r=0.001") < lines.index(".control")
+    assert held == lines.index(".control") - 1
+    plain = blocks.deck_text("ta", tmp_path / "h.spice", tmp_path / "c.spice", tmp_path)
+    assert "bpt_hold_v=0.6125" not in plain
+
+
+def test_deck_overrides_need_a_control_block(tmp_path):
+    source = tmp_path / "bare.sp"
+    source.write_text("bare: no control block\nr1 a 0 1k\n.end\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.deck_text("bare", tmp_path / "h.spice", tmp_path / "c.spice", tmp_path, source=source,
+                         overrides={"x": 1.0})
+
+
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     folder = tmp_path / "bin"

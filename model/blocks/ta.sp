@@ -10,6 +10,12 @@ ib nbr ibias 20u
 ven en 0 {vdd}
 xbias ibias en vbp vbpt vbpt vcasn vcm vstep vdd 0 bias
 
+* vbpt held for the quadrature receiver's Q path, whose TA gate line is joined to I's, at the level
+* of I's run; through 1 Tohm otherwise
+.param bpt_hold_r=1e12 bpt_hold_v=0
+rbpt_hold vbpt bpt_hold {bpt_hold_r}
+vbpt_hold bpt_hold 0 {bpt_hold_v}
+
 * smooth LO of benches/clocks.inc
 * The sources run from t = 0 rather than from the first edge. The force sources hold LO high as
 * well as LOB at the operating point, so the mixer node starts at the mean of H and D, which is
@@ -65,6 +71,8 @@ let tb = 1/15e6
 op
 let vdd_now = v(vdd)
 set vdd_now = "$&vdd_now"
+let vbpt_now = v(vbpt)
+set vbpt_now = "$&vbpt_now"
 alter rxhold_p = 1e-3
 alter rxhold_n = 1e-3
 alter vrf_p acmag=1
@@ -166,6 +174,7 @@ meas tran qc_n_stop find qc_n at=stop
 let c_if_p = -2*(qc_p_stop - qc_p_start)/(stop - start)/(10m*2*pi*4e6)
 let c_if_n = -2*(qc_n_stop - qc_n_start)/(stop - start)/(10m*2*pi*4e6)
 
+echo "vbpt_v = $vbpt_now"
 echo "gm_p_s = $gm_p"
 echo "gm_n_s = $gm_n"
 echo "conv_gm_p_s = $conv_gm_p"
