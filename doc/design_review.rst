@@ -5,9 +5,11 @@ The plan was reviewed before design by reviewers who had only the specification 
 second review of the plan added three cases (C1 to C3). Every finding below was worked through
 again on the circuit as built. The design as built was reviewed once more (R11 to R17) before the
 core was drawn, and the signed-off path again (R18 to R23) before it is used twice in the
-quadrature receiver. Figures are from schematic simulations at tt unless a corner is
-named, and each names the bench that made it (``signoff sim signoff/seltap.toml BENCH``). Rows of the
-project's own configuration named in the last column are in ``signoff/seltap.toml``.
+quadrature receiver, whose plan was reviewed with it (R24 to R28). Figures are from schematic
+simulations at tt unless a corner is named, and each names the bench that made it
+(``signoff sim signoff/seltap.toml BENCH``). Rows of the project's own configuration named in the
+last column are in ``signoff/seltap.toml``, and those of the quadrature receiver in
+``signoff/seltap_iq.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +269,49 @@ project's own configuration named in the last column are in ``signoff/seltap.tom
        so C_H went from 3.15 to 2.9 pF.
      - LVS and both rows of ``signoff/core.toml``; ``make history`` (``runs/history.md``) for the
        chain's pole.
+   * - R24
+     - Two paths in one netlist cost about 2.8 times one path per simulated microsecond, so every
+       whole-chain bench on both paths at every corner would take CI past two hours on two cores.
+     - Nothing lands on a two-core machine.
+     - The specification's rows stay on the single path in ``signoff/seltap.toml``, unchanged in
+       cost. ``signoff/seltap_iq.toml`` runs both paths on transistors once, at tt, beside a lone
+       path for the coupling, and takes its mismatch figures from the model with both paths'
+       parameters drawn per sample. The two configurations run side by side in CI.
+     - ``runs/cpu.md`` with both configurations; bench ``quadrature`` (one 2.6 us run at tt).
+   * - R25
+     - 0.5 dB of gain error and 3.5 degrees of phase error give 27.5 dB of image rejection
+       together, though each alone passes 30 dB; a tone on the supply samples leaks into the
+       1 MHz fit.
+     - The budget split was wrong, and the supply row would fail.
+     - One joint limit on image rejection, from the gain ratio and phase error measured
+       together. No tone on the supply samples. The first model run showed the paths' own bias
+       blocks to be the largest term: each TA's current follows its one-finger replica, and the
+       I/Q gain ratio spread over -2.9 to +1.6 dB in 20 samples (15.7 dB at worst). Both paths'
+       TA gate lines are now joined, so the two replica loops set one vbpt.
+     - Rows ``image_rejection`` (model, 20 samples, the Q path's blocks at another seed),
+       ``image_rejection_nominal``, ``iq_gain_ratio`` and ``iq_phase_error`` (bench
+       ``quadrature``); ``make image_rejection`` (``runs/image_rejection.md``).
+   * - R26
+     - A bias line shared by both paths, pulled down by one 20 uA mirror, would slew its 16 to
+       17.6 pF at ss_cold for about 1.5 us.
+     - Blocks ``startup`` at ss_cold.
+     - Each path keeps its own bias block. Their TA gate lines are joined (R25), so the pull-down
+       and the load both double and the line slews as in one path; the replica loops act as one.
+     - Rows ``startup_iq`` (bench ``startup_iq`` at ss_cold, both paths) and
+       ``replica_stability`` (bench ``stability_iq``, the joined loops at every corner).
+   * - R27
+     - The power budget left out the second path's LO buffers and phase drivers: two paths at
+       1.05 mA a side come to 11.64 mW.
+     - Leaves no margin on the 12 mW row.
+     - Each path at 5.8 mW or less (R27 of the single path, 5.51 mW); the receiver's ibias pin
+       takes 40 uA, 20 uA for each bias block.
+     - Row ``path_power`` (bench ``conversion``) and ``iq_power`` (bench ``quadrature``).
+   * - R28
+     - The gain budget counted the current change at tt only, and a second TA pair on the same
+       pins loads the 100 ohm source by a further 1.1 dB.
+     - Degrades margin and the source-referred gain.
+     - The rows stay referred to the pins, and the source-referred gain is stated beside them.
+       The input capacitor and the TA's gates were left as they are, because a smaller input
+       capacitance means a smaller TA and less g_m in both paths.
+     - Row ``gain`` at every corner (single path); ``q_gain``, with ``pin_loss_db`` and
+       ``source_gain_q_db`` printed by bench ``quadrature``.

@@ -2,6 +2,8 @@
 
 Seltap is a self-calibrating charge-domain receive mixer for the sub-GHz radio of a connectivity SoC, in SKY130. Each side has a cascoded-inverter transconductor (TA) whose RF current is steered by a 900 MHz LO onto a history capacitor. Rotating capacitors sample the history node every eight LO cycles and share into a buffer capacitor four at a time, which gives the temporal moving average and the history and buffer IIR poles of a multi-tap direct sampling mixer ("Charge-Domain Signal Processing of Direct RF Sampling Mixer with Discrete-Time Filters in Bluetooth and GSM Receivers", Section 2). A unity-gain OTA per side drives the IF output. At enable a state machine mutes the RF, runs a 6-bit successive-approximation search with a StrongARM comparator on the output and a charge-injection DAC that precharges the idle rotating capacitors ("The First Fully Integrated Quad-Band GSM/GPRS Receiver in a 90-nm Digital CMOS Process", Section III), then holds the trim code.
 
+The quadrature receiver seltap_iq puts two such paths, I and Q, on one pair of RF pins, with Q's LO a quarter period behind I's. The paths share the reference current, the rotation phases, en and one state machine, which trims both in one search, and their TA gate lines are joined so that both TAs carry the same current.
+
 The mixer node of each side is switched between its history node and a dump node that a second unity-gain OTA holds at the history voltage. The mixer node then swings between equal voltages, so neither its capacitance nor the TA's output conductance loads the history node, and the gain follows g_m / (pi f_s C_R) with f_s = f_LO/8 and C_R = 0.5 pF.
 
 ```
@@ -11,6 +13,10 @@ The mixer node of each side is switched between its history node and a dump node
  rf_n ... (side n the same)                                                       DAC (code, complement, half)
  ibias -- bias: TA replica loop, cascode gate, OTA reference, V_cm, DAC step
  if_p, if_n -- StrongARM -- seltap_ctrl (clk_ctl) -- mute (also to the LNA), restart, code[5:0], half, strobe, cal_done, trim
+
+ seltap_iq: rf_p, rf_n --+-- path I (LO_I) -- if_i_p, if_i_n, dec_i --+-- seltap_ctrl #(PATHS = 2): trim[5:0] I, trim[11:6] Q
+                         +-- path Q (LO_Q, 278 ps later) -- if_q ---+
+            ibias (40 uA) and vbpt shared by both bias blocks; phases, en, mute, restart, half, strobe shared
 ```
 
 ## Results
@@ -74,24 +80,24 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make conversion   # installs what it needs, draws the core, then the whole chain converts two tones at tt
-make test         # the project's tests, the core's layout, then signoff run on signoff/core.toml and signoff/seltap.toml
+make test         # the project's tests, the core's layout, then signoff run on signoff/core.toml, signoff/seltap.toml and signoff/seltap_iq.toml
 ```
 
-`make deps` installs without running anything. `make layout` builds the core's GDS into build/layout/, `make picture` draws doc/core_layout.png from it, and `make plots` draws the datasheet's curves (doc/gain_if.png, doc/rejection.png, doc/calibration.png) from the recorded model runs, installing matplotlib for it. Runs too long for CI are make targets whose results are recorded in runs/: `make history` (G_H, history pole and dump offset transfer at the four corners), `make supply_code0` (the supply samples at trim code 000000), `make crossed` (the short benches at the crossed corners), `make model_curves` (the model's gain against IF and rejection against blocker offset at tt and ss_hot, with a transistor check), `make linearity` (P1dB and IIP3 estimates from the TA's transfer curve at the four corners), `make compression` (the whole chain's in-band compression and blocker desense at tt and ss_hot), `make calibration_tone` (the model's calibration at ss_hot with an in-band tone at the pins), `make floor`, `make steps` and `make cosim` (one calibration of the whole transistor circuit with the state machine in ngspice's d_cosim).
+`make deps` installs without running anything. `make layout` builds the core's GDS into build/layout/, `make picture` draws doc/core_layout.png from it, and `make plots` draws the datasheet's curves (doc/gain_if.png, doc/rejection.png, doc/calibration.png, doc/image_rejection.png) from the recorded model runs, installing matplotlib for it. Runs too long for CI are make targets whose results are recorded in runs/: `make history` (G_H, history pole and dump offset transfer at the four corners), `make supply_code0` (the supply samples at trim code 000000), `make crossed` (the short benches at the crossed corners), `make model_curves` (the model's gain against IF and rejection against blocker offset at tt and ss_hot, with a transistor check), `make linearity` (P1dB and IIP3 estimates from the TA's transfer curve at the four corners), `make compression` (the whole chain's in-band compression and blocker desense at tt and ss_hot), `make calibration_tone` (the model's calibration at ss_hot with an in-band tone at the pins), `make phases` (the quadrature receiver's two phase arrangements at ss_cold and ff_hot), `make image_rejection` (the model's image rejection against IF over 20 samples at tt and ss_hot), `make floor`, `make steps` and `make cosim` (one calibration of the whole transistor circuit with the state machine in ngspice's d_cosim).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block (ta, bias, mixer, phase_driver, core, dac, ota, comparator) and the top level seltap |
+| cells/ | one SPICE subcircuit per block (ta, bias, mixer, phase_driver, core, dac, ota, comparator), the path seltap and the quadrature receiver seltap_iq |
 | layout/ | core.tcl, the Magic script that draws the sampling core, and core_png.py, which draws its picture |
-| rtl/ | seltap_ctrl.sv, the calibration state machine |
+| rtl/ | seltap_ctrl.sv, the calibration state machine, with a parameter for one or two paths |
 | model/ | the real-number SystemVerilog model (seltap_model, one seltap_side per side), its Icarus benches, the block runs that give its parameters (blocks/, blocks.py), the whole-chain deck it is compared with (chain.sp), and the command benches calibration, agreement and curves |
 | flow/ | the OpenROAD flow of seltap_ctrl on sky130hd (config.mk, constraint.sdc, run.sh) and figures.py, which reads its final report |
 | benches/ | ngspice testbenches, one per bench of the configurations, and the crossed corners |
 | measure/ | the Python measurements that the benches' post scripts run |
 | tests/ | pytest tests of the measurements and the logic benches; tests/cases holds their inputs, tests/faults the planted faults |
-| signoff/ | the configurations (seltap.toml for the chain, core.toml for the drawn core), the locked limits and the pending list, empty while every row is met |
+| signoff/ | the configurations (seltap.toml for the path, seltap_iq.toml for the quadrature receiver, core.toml for the drawn core), the locked limits and the pending list, empty while every row is met |
 | doc/ | the datasheet, the design review table, the design failures, the layout picture and the curves |
 | runs/ | recorded runs that are too long for CI |
 | cosim/ | the d_cosim deck of `make cosim` |

@@ -106,6 +106,52 @@ The TA's bias comes from a replica loop in the bias block. The replica is one fi
 
 The whole transistor chain with the state machine in d_cosim (`make cosim`, `runs/cosim_tt.md`, schematic core) calibrated at tt to code 31, left -0.44 mV of output offset, settled within half an LSB 4.86 us after en and then converted at 38.18 dB. The model gives 4.91 us at tt for its own time.
 
+## Quadrature receiver
+
+seltap_iq (cells/seltap_iq.spice) receives I and Q. It holds two complete paths, each the single path above with its own bias block, on one pair of RF pins, with LO_Q a quarter LO period (278 ps) behind LO_I, as a divide-by-two gives it. The paths share the RF pins, the reference current, the rotation phases, en, clk_ctl and one state machine (seltap_ctrl with PATHS = 2), and their TA gate lines (vbpt) are joined. Both reference receivers build their quadrature paths this way ("Charge-Domain Signal Processing of Direct RF Sampling Mixer with Discrete-Time Filters in Bluetooth and GSM Receivers", Section 3). A single TA pair switched by a 25% LO into both mixers would move its mixer node between two history nodes at different voltages, which undoes both the I/Q separation and the buffered dump.
+
+```
+ rf_p, rf_n --+-- path I (TA pair, mixer on lo_i, core, DAC, OTAs, comparator) -- if_i_p, if_i_n
+              +-- path Q (the same, mixer on lo_q)                             -- if_q_p, if_q_n
+ ibias (40 uA) -- both bias blocks' reference diodes; both TA gate lines joined (vbpt)
+ ph_*, en, mute, restart, half, strobe -- both paths
+ dec_i, dec_q -- seltap_ctrl #(PATHS = 2) -- code[5:0] to I, code[11:6] to Q, cal_done, trim[11:0]
+```
+
+### Ports
+
+Ports that differ from the single path's:
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| lo_i_p, lo_i_n | input | as lo_p, lo_n | LO of path I, timed against the phases as for the single path |
+| lo_q_p, lo_q_n | input | as lo_p, lo_n | LO of path Q, 278 ps behind lo_i_p, lo_i_n |
+| ibias | input | 40 uA sunk into the pin | reference current of both bias blocks, 20 uA each |
+| if_i_p, if_i_n, if_q_p, if_q_n | output | V_cm = 0.3 V, each into 2 pF | IF outputs of paths I and Q |
+| trim[5:0], trim[11:6] | output | CMOS | trim codes of I and Q |
+
+The phases, clk_ctl, en, mute and cal_done are single ports shared by both paths. mute is brought out for the LNA as for the single path.
+
+### LO and phase timing
+
+One set of phases serves both paths. Every slot boundary must then fall in the quarter period where both mixer nodes sit on their dump nodes, after Q's LO falls and before I's LO rises. With the phases timed against lo_i exactly as for the single path, and lo_q a quarter period later, the phase drivers delay the phases about 80 ps more than the LO buffers delay the LO, which puts every boundary inside that quarter at the switch gates. The margins at the gates, between the 50% crossings, are:
+
+| Corner | LO_Q falls before the old phase falls | New phase rises before LO_I rises | Run |
+|---|---|---|---|
+«MARGIN_ROWS»
+
+A second set of 14 phase ports for Q, a quarter period behind the first, was simulated too (`make phases`, `runs/phases.md`). It keeps the single path's own margins on both paths but costs 14 ports and a second phase generator in the SoC, and it gave no better I/Q balance, so the single set was chosen.
+
+### Calibration
+
+The state machine runs one search for both paths in the same 136 cycles of clk_ctl (4.84 us). At each strobe it takes one decision from each path's comparator, so each path converges on its own code, and the half unit is shared. trim[5:0] holds I's code and trim[11:6] Q's.
+
+### Results of the quadrature receiver
+
+«IQ_RESULTS»
+
+![Image rejection of the model against IF over 20 mismatch samples at tt and ss_hot](image_rejection.png)
+
 ## Curves
 
 ![Conversion gain against IF from the model at tt and ss_hot](gain_if.png)

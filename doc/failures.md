@@ -118,3 +118,6 @@ The first CI run after the OTA's nulling resistor moved from l = 5 to 7 um ended
 
 ## Quadrature: slot boundaries placed from the pins' timing
 The first quadrature bench moved LO_I an eighth of a period earlier against the phases, so that the slot boundaries would sit in the middle of the quarter period where both mixer nodes are on their dump nodes, as counted at the pins. At the switch gates the boundaries sat late in that quarter: the phase drivers, which drive the core's switch rows, delay the phases about 80 ps more than the LO buffers delay the LO. The new phase rose 34 ps after I's LO at tt, 113 ps after it at ss_cold and 4 ps after it at ff_hot, while Q's LO fell 154 to 184 ps before the old phase (a first version of the bench quadrature with LO_I at T/8, one run each at tt, ss_cold and ff_hot on the cells of commit d9ab811; the version was not committed). The I/Q balance did not show it (0.04 dB and 0.23 degrees, 50 dB of image rejection at all three corners), because the charge that I integrates during the gap still reaches its history node. The bench now measures both margins at the gates. The offset that balances the worst corners lies 6 ps from the single path's own timing, so LO_I and the phases keep that timing at the pins and only LO_Q is added.
+
+## Quadrature: each path's TA current followed its own replica
+The first model of the quadrature receiver gave each path its own bias block, as planned for start-up. Over 20 mismatch samples at tt the image rejection was 15.7 dB at worst and 29.6 dB at the median, against the 30 dB row, and the gain ratio of Q over I spread from -2.9 to +1.6 dB while the phase error stayed within +-0.45 degrees (`make image_rejection` at commit f10c67e, model). Each TA's current is 50 times that of a replica of one finger of each device, so the replica's mismatch moves a whole path's g_m: in the worst sample I's TA block run gave 20.5 mS and Q's 14.5 mS. The two paths' TA gate lines are now joined in seltap_iq, so both replica loops set one vbpt and the TAs differ only by their own arrays. The pull-down and the load of the line both double, so start-up and the loop's phase margin stay those of one path (rows startup_iq and replica_stability of signoff/seltap_iq.toml). The model holds the Q path's TA at the I run's gate voltage.
