@@ -6,19 +6,27 @@ from measure import MeasureError, cli, tones, wrdata
 from measure.conversion import wanted_aliases
 
 
-def image_rejection_db(ratio, phase_error):
+def image_rejection_db(ratio, phase_error, ceiling=None):
     """Image rejection of I + jQ for a Q/I gain ratio and a phase error in radians.
 
-    This is (1 + 2 g cos p + g^2) / (1 - 2 g cos p + g^2), the wanted sideband's power over the image's."""
+    This is (1 + 2 g cos p + g^2) / (1 - 2 g cos p + g^2), the wanted sideband's power over the
+    image's. Without a ceiling a sideband cancelled exactly is an error; with one, the figure is
+    held within +-ceiling dB."""
     ratio = float(ratio)
-    if not np.isfinite(ratio) or ratio <= 0 or not np.isfinite(phase_error):
+    if not np.isfinite(ratio) or ratio < 0 or not np.isfinite(phase_error):
         raise MeasureError(f"gain ratio {ratio} or phase error {phase_error} is not usable")
     relative = ratio * np.exp(1j * phase_error)
     wanted = abs(1 + relative) ** 2
     image = abs(1 - relative) ** 2
-    if wanted == 0 or image == 0:
-        raise MeasureError("one sideband is cancelled exactly; image rejection is unbounded")
-    return 10 * np.log10(wanted / image)
+    if ceiling is None:
+        if wanted == 0 or image == 0:
+            raise MeasureError("one sideband is cancelled exactly; image rejection is unbounded")
+        return 10 * np.log10(wanted / image)
+    if image == 0:
+        return ceiling
+    if wanted == 0:
+        return -ceiling
+    return float(min(ceiling, max(-ceiling, 10 * np.log10(wanted / image))))
 
 
 def balance(i_phasor, q_phasor):

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError, tones
+from measure import quadrature as iq
 from measure.conversion import wanted_aliases
 from model import agreement, blocks, calibration, simulate
 from model.curves import mhz_name
@@ -149,15 +150,7 @@ def balance(record_i, record_q, f_if, start, stop):
 
 def image_rejection_db(gain_ratio, phase_error):
     """Rejection of the image at f_LO - f_IF against the tone at f_LO + f_IF, for I + jQ."""
-    if not (math.isfinite(gain_ratio) and gain_ratio >= 0 and math.isfinite(phase_error)):
-        raise MeasureError(f"gain ratio {gain_ratio} and phase error {phase_error} rad")
-    wanted = 1 + 2 * gain_ratio * math.cos(phase_error) + gain_ratio ** 2
-    image = 1 - 2 * gain_ratio * math.cos(phase_error) + gain_ratio ** 2
-    if image <= 0:
-        return CEILING_DB
-    if wanted <= 0:
-        return -CEILING_DB
-    return min(CEILING_DB, max(-CEILING_DB, 10 * math.log10(wanted / image)))
+    return iq.image_rejection_db(gain_ratio, phase_error, ceiling=CEILING_DB)
 
 
 def tone_window(f_if):

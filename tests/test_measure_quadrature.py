@@ -131,8 +131,11 @@ def test_formula_against_known_values():
     assert quadrature.image_rejection_db(1.0, np.radians(3.5)) == pytest.approx(30.3, abs=0.05)
     with pytest.raises(MeasureError):
         quadrature.image_rejection_db(1.0, 0.0)
+    assert quadrature.image_rejection_db(0.0, 0.1) == 0.0
     with pytest.raises(MeasureError):
-        quadrature.image_rejection_db(0.0, 0.1)
+        quadrature.image_rejection_db(-0.5, 0.1)
+    assert quadrature.image_rejection_db(1.0, 0.0, ceiling=80.0) == 80.0
+    assert quadrature.image_rejection_db(1.0, np.pi, ceiling=80.0) == -80.0
 
 
 def test_balance_phase_wraps():
