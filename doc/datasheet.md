@@ -138,9 +138,11 @@ One set of phases serves both paths. Every slot boundary must then fall in the q
 
 | Corner | LO_Q falls before the old phase falls | New phase rises before LO_I rises | Run |
 |---|---|---|---|
-«MARGIN_ROWS»
+| tt | 30.6 ps | 106.4 ps | quadrature (CI) |
+| ss_cold | 41.9 ps | 17.6 ps | make phases |
+| ff_hot | 22.4 ps | 139.1 ps | make phases |
 
-A second set of 14 phase ports for Q, a quarter period behind the first, was simulated too (`make phases`, `runs/phases.md`). It keeps the single path's own margins on both paths but costs 14 ports and a second phase generator in the SoC, and it gave no better I/Q balance, so the single set was chosen.
+A second set of 14 phase ports for Q, a quarter period behind the first, was simulated too (`make phases`, `runs/phases.md`). It keeps the single path's own margins on both paths but costs 14 ports and a second phase generator in the SoC. The nominal image rejection was 53.6 and 54.4 dB with it at ss_cold and ff_hot, against 67.8 and 48.2 dB with one set, all above the 40 dB that the nominal circuit must keep, so the single set was chosen.
 
 ### Calibration
 
