@@ -211,7 +211,8 @@ def report(args):
         "The model runs both paths of the quadrature receiver from the same RF pins, with Q's LO a quarter "
         "LO period behind I's. In each mismatch sample the I path takes its parameters from the block runs at "
         f"the sample's own seed and the Q path from block runs at that seed plus {Q_SEED_OFFSET}, so the two "
-        "paths, each with its own bias block, differ as two drawn paths would. The state machine's RTL "
+        "paths differ as two drawn paths would. The two TA gate lines are joined in the circuit, so the Q "
+        "path's TA block run holds its gate line at the I run's level. The state machine's RTL "
         "(PATHS = 2) calibrates both, and once cal_done rises a 0.4 mV differential tone at f_LO + f_IF is put "
         "on the pins. Both IF outputs are fitted over whole IF periods, at least 2 us, from 1 us after the "
         "calibration, with the tone's aliases about the frame harmonics. With g = |Q|/|I| and p the phase of Q "
@@ -221,7 +222,7 @@ def report(args):
         "## Results",
         "",
         f"`make image_rejection` at commit {args.commit}, model with its block runs (schematic cells, extracted "
-        f"core), {args.samples} mismatch samples at each corner. The specification's row is at least "
+        f"core), {args.samples} mismatch samples at each corner. The row image_rejection of signoff/seltap_iq.toml (design review R25) is at least "
         f"{LIMIT_DB:g} dB at {TRANSISTOR_IF / 1e6:g} MHz, worst of {ROW_SAMPLES} samples at tt. Figures above "
         f"{CEILING_DB:g} dB read as {CEILING_DB:g} dB.",
         "",
