@@ -48,12 +48,27 @@ Every figure below comes from the CI run of commit 4bc638c (`.ci/run` in a fresh
 | TA output ripple for 10 mV at 1 MHz on vdd | 5.6 mV | 7.6 mV (ss_hot) | at most 20 mV (design review) | transconductor | schematic |
 | History pole of the core alone | 2.82 MHz | 2.81 to 2.83 MHz | 2.71 to 3.13 MHz | core (core.toml) | extracted core |
 | Mean of b_p - b_n of the core alone at zero input | -0.7 uV | -1.0 uV (ff_hot) | within 0.1 mV (design review) | core (core.toml) | extracted core |
-| State machine bench failures, with the model as plant | 0 | | 0 | logic | RTL and model |
+| State machine bench failures, with the model as plant, one path and two | 0 | | 0 | logic | RTL and model |
 | Unknown outputs after reset | 0 | | 0 | logic | RTL |
 | Routing and rule violations of seltap_ctrl | 0 | | 0 | flow | OpenROAD, sky130_fd_sc_hd |
-| Worst setup and hold slack, slow and fast corners, 5% derate | 25.61 ns, 0.128 ns | | at least 0 | flow | OpenROAD, sky130_fd_sc_hd |
+| Worst setup and hold slack, slow and fast corners, 5% derate, two-path state machine (bench flow run alone at commit cb94b07) | 25.60 ns, 0.102 ns | | at least 0 | flow | OpenROAD, sky130_fd_sc_hd |
 
-One path takes 5.51 mW at tt, so that two paths of the coming quadrature receiver fit the specification's 12 mW. The TA's bias comes from a replica loop: one finger of each of the TA's four devices sits at the TA's own node voltages, and a mirror returns its current onto the TA's PMOS gate line against 20 uA from ibias, so the TA carries 50 times that, 1.02 to 1.05 mA over every corner and supply (`runs/saturation_margin.md`). The core's layout is clean in the kit's KLayout deck and in Magic's rules and matches its schematic (`signoff/core.toml`). Its bus pairs run between vss shields, so its mean differential output at zero input is under 1 uV. All five planted faults are caught: the OTA's Miller capacitor at a quarter fails `ota_stability`, one slip in the common-centroid map fails LVS, the buffer pair's shields left out of the layout fail the core's `zero_input_mean`, the DAC step resistor at a tenth of its length fails `offset` in the model, and the per-step settle count cut to 2 leaves the model's search codes away from the best code, so `calibration_time` gets no figure.
+The quadrature receiver is judged by signoff/seltap_iq.toml: both paths on transistors at tt with the core extracted, beside a lone path for the coupling, and the model of both paths over 20 mismatch samples, the Q path's blocks at other seeds. Its figures below come from runs of its benches alone (`signoff sim signoff/seltap_iq.toml BENCH`): quadrature at commit cd54bfb, before the two paths' TA gate lines were joined (the nominal circuit is the same, because both lines sit at the same voltage), and the others on the joined lines at commits 6ed84fb (start-up) and 240e0d1 (model, stability). The datasheet has the full table and the sources.
+
+| Figure | tt | Worst corner or sample | Limit | Bench | From |
+|---|---|---|---|---|---|
+| Gain of the Q path at f_LO + 0.5 MHz | 38.19 dB | | at least 32 dB | quadrature | extracted core |
+| Gain of Q over I, and phase error | -0.065 dB, +0.08 deg | | within 0.2 dB and 1 deg | quadrature | extracted core |
+| Image rejection, nominal circuit | 48.4 dB | 48.2 dB (ff_hot, `make phases`) | at least 40 dB | quadrature | extracted core |
+| Image rejection, worst of 20 mismatch samples | | 45.8 dB | at least 30 dB (design review) | calibration | model |
+| Gain of I with Q running, over a lone path | -0.020 dB | | within 0.1 dB | quadrature | extracted core |
+| Power of both paths | 11.02 mW | | at most 12 mW | quadrature | extracted core |
+| Offset after calibration, worst of 20 samples, I and Q | | 1.61 and 0.96 mV | at most 4 mV | calibration | model |
+| Calibration time of both paths | 4.91 us | 4.91 us (every corner) | at most 6 us | calibration | model |
+| Start-up of both paths on one ibias pin | | 0.77 us (ss_cold) | at most 1 us | startup_iq | extracted core |
+| Phase margin of the joined replica loops | 97.3 deg | 96.5 deg (ff_hot) | at least 60 deg | stability_iq | schematic |
+
+One path takes 5.51 mW at tt, so that the two paths of the quadrature receiver fit the specification's 12 mW. The TA's bias comes from a replica loop: one finger of each of the TA's four devices sits at the TA's own node voltages, and a mirror returns its current onto the TA's PMOS gate line against 20 uA from ibias, so the TA carries 50 times that, 1.02 to 1.05 mA over every corner and supply (`runs/saturation_margin.md`). The core's layout is clean in the kit's KLayout deck and in Magic's rules and matches its schematic (`signoff/core.toml`). Its bus pairs run between vss shields, so its mean differential output at zero input is under 1 uV. All six planted faults are caught: the OTA's Miller capacitor at a quarter fails `ota_stability`, one slip in the common-centroid map fails LVS, the buffer pair's shields left out of the layout fail the core's `zero_input_mean`, the DAC step resistor at a tenth of its length fails `offset` in the model, the per-step settle count cut to 2 leaves the model's search codes away from the best code, so `calibration_time` gets no figure, and the two-path state machine deciding Q's code from I's comparator fails `logic_bench`.
 
 Runs outside CI, each recorded with its commit and made on the final cells:
 

@@ -1,6 +1,26 @@
 # CPU time of the benches
 
-## Final CI run
+## The quadrature receiver
+
+signoff/seltap_iq.toml adds to CI one two-path transistor run at tt with a lone path beside it (bench quadrature, 2.6 us), the model's calibration of both paths at 20 samples and 4 corners (each run makes both paths' block runs), the two-path start-up at ss_cold (1.3 us) and an AC run of the joined replica loops at 4 corners. The test command runs it beside signoff/seltap.toml. Its runs on this machine alone (`signoff sim`, one to eight other simulations beside them) took:
+
+| Bench | Runs | CPU minutes each | Budget in CI |
+|---|---|---|---|
+| quadrature (both paths and a lone path, 2.6 us) | 1 | 35 to 41 | 45 |
+| calibration (model, both paths' block runs) | 24 | 0.9 to 1.0 | 25 in all |
+| startup_iq (both paths, 1.3 us, ss_cold) | 1 | 8.6 to 9.1 | 13 |
+| stability_iq (AC) | 4 | under 0.2 | 1 in all |
+| logic (both state machines, now two benches each) | 1 | about 0.6 | 1 |
+
+That is about 85 CPU-minutes more than the CI of fd10af0, which took 122.8 CPU-minutes on this machine (below), and signoff/seltap.toml itself is unchanged.
+
+### Two cores
+
+The CI run of commit 033d707 under `taskset -c 0,1` failed: the quadrature bench had not finished after its 60 minutes of wall time (doc/failures.md). At the same time, a fresh clone of commit fd10af0 ran its CI under `taskset -c 2,3` on the same machine and took 69.6 minutes of wall time and 122.8 CPU-minutes (7270.6 user, 99.3 system, from `time`), with SIGNOFF PASS for core and seltap. So the budget on this machine, measured beside the run it judges, is 139 minutes. The same commit took 54.9 minutes alone on the slower of the two machines recorded before; how much of the difference comes from sharing this machine with the other run was not measured. A 5-second /proc sampler read the run of 033d707 until it was stopped at 95 minutes, 85 minutes in: supply 49.3, quadrature 34.9 (not finished), conversion 32.9, the receiver's calibration 17.9, startup_iq 12.5, core 6.2 and the path's calibration 3.3 CPU-minutes, 158.9 in all, with the path's model, start-up, calibration, faults, logic and flow still to run. At that pace the run would have ended at about 115 to 120 minutes, inside the 139 minutes measured beside it but not inside the 110 minutes of the slower machine alone. The configuration now starts the two-path run first. A run under `taskset -c 0,1` with that order has not been made.
+
+«EIGHT_CORES»
+
+## Final CI run of the single path
 
 The CI run of commit 4bc638c (`.ci/run` in a fresh clone with an empty HOME, under `taskset -c 0,1`, so on two of this machine's eight cores) took 28.1 minutes of wall time and 49.5 CPU-minutes in all (49.1 user and 0.4 system, from `time` around `.ci/run`), against the 110 minutes that a two-core machine leaves CI and the 200 CPU-minutes that design review R5 and R13 set. Both configurations ended SIGNOFF PASS. Each process under the clone was read from /proc with its working folder every 5 seconds while the run went on, so each run is up to 5 seconds short, and runs shorter than that are mostly missed. The whole-chain benches simulate the extracted core.
 
