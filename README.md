@@ -21,7 +21,7 @@ The mixer node of each side is switched between its history node and a dump node
 
 ## Results
 
-Every figure below comes from the CI run of commit 4bc638c (`.ci/run` in a fresh clone), which ended `SIGNOFF PASS` for the drawn core and for the chain, with every row met and `signoff/pending` empty. The whole-chain benches (conversion, supply, start-up) simulate the core extracted from its layout with its wiring capacitance and every other block on the schematic; the block benches run on the schematic. The model takes every parameter from block runs at the same corner and mismatch seed, with the core extracted (model/blocks), and the state machine's RTL calibrates it in Icarus. `signoff sim signoff/seltap.toml BENCH --corner CORNER` runs one bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. The datasheet is `doc/datasheet.md`.
+Every figure below comes from the CI run of commit d73f50d (`.ci/run` in a fresh clone on all eight cores), which ended `SIGNOFF PASS` for the drawn core and for the path, with every row met and `signoff/pending` empty. Its figures of the path equal those of the earlier CI run of commit 4bc638c. The whole-chain benches (conversion, supply, start-up) simulate the core extracted from its layout with its wiring capacitance and every other block on the schematic; the block benches run on the schematic. The model takes every parameter from block runs at the same corner and mismatch seed, with the core extracted (model/blocks), and the state machine's RTL calibrates it in Icarus. `signoff sim signoff/seltap.toml BENCH --corner CORNER` runs one bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. The datasheet is `doc/datasheet.md`.
 
 | Figure | tt | Worst corner | Specification | Bench | From |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below comes from the CI run of commit 4bc638c (`.ci/run` in a fresh
 | State machine bench failures, with the model as plant, one path and two | 0 | | 0 | logic | RTL and model |
 | Unknown outputs after reset | 0 | | 0 | logic | RTL |
 | Routing and rule violations of seltap_ctrl | 0 | | 0 | flow | OpenROAD, sky130_fd_sc_hd |
-| Worst setup and hold slack, slow and fast corners, 5% derate, two-path state machine (bench flow run alone at commit cb94b07) | 25.60 ns, 0.102 ns | | at least 0 | flow | OpenROAD, sky130_fd_sc_hd |
+| Worst setup and hold slack, slow and fast corners, 5% derate, two-path state machine | 25.60 ns, 0.102 ns | | at least 0 | flow | OpenROAD, sky130_fd_sc_hd |
 
 The quadrature receiver is judged by signoff/seltap_iq.toml: both paths on transistors at tt with the core extracted, beside a lone path for the coupling, and the model of both paths over 20 mismatch samples, the Q path's blocks at other seeds. Its figures below come from runs of its benches alone (`signoff sim signoff/seltap_iq.toml BENCH`): quadrature at commit cd54bfb, before the two paths' TA gate lines were joined (the nominal circuit is the same, because both lines sit at the same voltage), and the others on the joined lines at commits 6ed84fb (start-up) and 240e0d1 (model, stability). The datasheet has the full table and the sources.
 

@@ -62,7 +62,7 @@ seltap_ctrl drives mute from a flop, so it has no glitches, and the SoC must swi
 
 ## Results
 
-The transistor figures come from the CI run of commit 4bc638c (`.ci/run` in a fresh clone), and the model figures from the model's own benches in the same run. Rows whose bench is a make target come from the recorded runs in runs/, each of which names its commit. The whole-chain benches simulate the core extracted from its layout, the block benches the schematic. The model takes every parameter from block runs at the same corner and mismatch seed (model/blocks), and the state machine's RTL calibrates it in Icarus.
+The transistor figures come from the CI run of commit d73f50d (`.ci/run` in a fresh clone on all eight cores), whose figures of the path equal those of the earlier run of commit 4bc638c, and the model figures from the model's own benches in the same run. Rows whose bench is a make target come from the recorded runs in runs/, each of which names its commit. The whole-chain benches simulate the core extracted from its layout, the block benches the schematic. The model takes every parameter from block runs at the same corner and mismatch seed (model/blocks), and the state machine's RTL calibrates it in Icarus.
 
 | Figure | tt | Worst corner | Specification | Bench | From |
 |---|---|---|---|---|---|
@@ -95,7 +95,7 @@ The transistor figures come from the CI run of commit 4bc638c (`.ci/run` in a fr
 | State machine bench failures, with the model as plant, one path and two | 0 | | 0 | logic | RTL and model |
 | Unknown outputs after reset | 0 | | 0 | logic | RTL |
 | Routing and rule violations of seltap_ctrl | 0 | | 0 | flow | OpenROAD, sky130_fd_sc_hd |
-| Worst setup and hold slack, slow and fast with 5% derate, two-path state machine (bench flow run alone at commit cb94b07) | 25.60 ns setup, 0.102 ns hold | | at least 0 | flow | OpenROAD, sky130_fd_sc_hd |
+| Worst setup and hold slack, slow and fast with 5% derate, two-path state machine | 25.60 ns setup, 0.102 ns hold | | at least 0 | flow | OpenROAD, sky130_fd_sc_hd |
 | Smallest V_DS - V_DSAT of the devices that must stay saturated, 1.62 to 1.98 V | 112 mV | 79 mV (ss_cold, 1.62 V) | at least 50 mV (design review) | op | schematic |
 
 Every power level is the available power of the 100 ohm differential source. The whole chain compresses in band at -37.9 dBm at tt (10.5 mV differential at the pin), and this limit is set by the output, because if_p and if_n sit at V_cm = 0.3 V and the output OTA cannot pull either side below vss, so each swings about 0.25 V down. A blocker at f_LO + 20 MHz takes 1 dB from a small wanted tone at -28.6 dBm at tt and -27.7 dBm at ss_hot, and the loss grows quickly above that (3.2 dB at -26 dBm at tt). That desense is set by the history nodes, which the blocker drives towards and below vss before the sampling filters reject it, and not by the TA, whose own compression point is about 20 dB higher. Both are transistor figures of the whole chain with the extracted core (`runs/compression.md`). The TA-alone figures come from its transfer curve with everything after it taken as linear (`runs/linearity.md`) and bound the TA's own contribution only.

@@ -18,7 +18,25 @@ That is about 85 CPU-minutes more than the CI of fd10af0, which took 122.8 CPU-m
 
 The CI run of commit 033d707 under `taskset -c 0,1` failed: the quadrature bench had not finished after its 60 minutes of wall time (doc/failures.md). At the same time, a fresh clone of commit fd10af0 ran its CI under `taskset -c 2,3` on the same machine and took 69.6 minutes of wall time and 122.8 CPU-minutes (7270.6 user, 99.3 system, from `time`), with SIGNOFF PASS for core and seltap. So the budget on this machine, measured beside the run it judges, is 139 minutes. The same commit took 54.9 minutes alone on the slower of the two machines recorded before; how much of the difference comes from sharing this machine with the other run was not measured. A 5-second /proc sampler read the run of 033d707 until it was stopped at 95 minutes, 85 minutes in: supply 49.3, quadrature 34.9 (not finished), conversion 32.9, the receiver's calibration 17.9, startup_iq 12.5, core 6.2 and the path's calibration 3.3 CPU-minutes, 158.9 in all, with the path's model, start-up, calibration, faults, logic and flow still to run. At that pace the run would have ended at about 115 to 120 minutes, inside the 139 minutes measured beside it but not inside the 110 minutes of the slower machine alone. The configuration now starts the two-path run first. A run under `taskset -c 0,1` with that order has not been made.
 
-«EIGHT_CORES»
+### Eight cores
+
+The CI run of commit d73f50d (`.ci/run` in a fresh clone with an empty HOME, all eight cores, nothing else of this project running) «END8». The same /proc sampler read it every 5 seconds:
+
+| Bench | Configuration | CPU minutes, as sampled |
+|---|---|---|
+| supply (8 samples) | seltap | 32.1 |
+| conversion | seltap | 22.6 |
+| quadrature | seltap_iq | «QUAD8» |
+| calibration (20 samples and 4 corners) | seltap_iq | 15.0 |
+| model | seltap | 10.4 |
+| startup | seltap | 9.7 |
+| startup_iq | seltap_iq | 8.1 |
+| calibration (20 samples and 4 corners) | seltap | 6.3 |
+| fault dac_step_tenth | seltap | 5.1 |
+| core and fault core_buffer_shield | core | 5.9 |
+| the rest (comparator, dac, logic, the other faults, stability, stability_iq, flow, pytest, signoff) | | about 7 |
+
+On eight cores the path's runs beside it left the two-path run less than a core until signoff/seltap.toml ended, 29 minutes in, so that run set the wall time.
 
 ## Final CI run of the single path
 
