@@ -53,15 +53,15 @@ Every figure below comes from the CI run of commit d73f50d (`.ci/run` in a fresh
 | Routing and rule violations of seltap_ctrl | 0 | | 0 | flow | OpenROAD, sky130_fd_sc_hd |
 | Worst setup and hold slack, slow and fast corners, 5% derate, two-path state machine | 25.60 ns, 0.102 ns | | at least 0 | flow | OpenROAD, sky130_fd_sc_hd |
 
-The quadrature receiver is judged by signoff/seltap_iq.toml: both paths on transistors at tt with the core extracted, beside a lone path for the coupling, and the model of both paths over 20 mismatch samples, the Q path's blocks at other seeds. Its figures below come from runs of its benches alone (`signoff sim signoff/seltap_iq.toml BENCH`): quadrature at commit cd54bfb, before the two paths' TA gate lines were joined (the nominal circuit is the same, because both lines sit at the same voltage), and the others on the joined lines at commits 6ed84fb (start-up) and 240e0d1 (model, stability). The datasheet has the full table and the sources.
+The quadrature receiver is judged by signoff/seltap_iq.toml: both paths on transistors at tt with the core extracted, beside a lone path for the coupling, and the model of both paths over 20 mismatch samples, the Q path's blocks at other seeds. Its figures below come from the same CI run of d73f50d, in which it ended `SIGNOFF PASS`. The datasheet has the full table and the sources.
 
 | Figure | tt | Worst corner or sample | Limit | Bench | From |
 |---|---|---|---|---|---|
 | Gain of the Q path at f_LO + 0.5 MHz | 38.19 dB | | at least 32 dB | quadrature | extracted core |
-| Gain of Q over I, and phase error | -0.065 dB, +0.08 deg | | within 0.2 dB and 1 deg | quadrature | extracted core |
-| Image rejection, nominal circuit | 48.4 dB | 48.2 dB (ff_hot, `make phases`) | at least 40 dB | quadrature | extracted core |
+| Gain of Q over I, and phase error | -0.063 dB, +0.08 deg | | within 0.2 dB and 1 deg | quadrature | extracted core |
+| Image rejection, nominal circuit | 48.7 dB | 48.2 dB (ff_hot, `make phases`) | at least 40 dB | quadrature | extracted core |
 | Image rejection, worst of 20 mismatch samples | | 45.8 dB | at least 30 dB (design review) | calibration | model |
-| Gain of I with Q running, over a lone path | -0.020 dB | | within 0.1 dB | quadrature | extracted core |
+| Gain of I with Q running, over a lone path | -0.019 dB | | within 0.1 dB | quadrature | extracted core |
 | Power of both paths | 11.02 mW | | at most 12 mW | quadrature | extracted core |
 | Offset after calibration, worst of 20 samples, I and Q | | 1.61 and 0.96 mV | at most 4 mV | calibration | model |
 | Calibration time of both paths | 4.91 us | 4.91 us (every corner) | at most 6 us | calibration | model |

@@ -20,13 +20,13 @@ The CI run of commit 033d707 under `taskset -c 0,1` failed: the quadrature bench
 
 ### Eight cores
 
-The CI run of commit d73f50d (`.ci/run` in a fresh clone with an empty HOME, all eight cores, nothing else of this project running) «END8». The same /proc sampler read it every 5 seconds:
+The CI run of commit d73f50d (`.ci/run` in a fresh clone with an empty HOME, all eight cores, nothing else of this project running) took 37.6 minutes of wall time and 172.9 CPU-minutes (10243.5 user and 133.3 system, from `time`), with 281 tests passed and SIGNOFF PASS for core, seltap and seltap_iq. The same /proc sampler read it every 5 seconds:
 
 | Bench | Configuration | CPU minutes, as sampled |
 |---|---|---|
 | supply (8 samples) | seltap | 32.1 |
 | conversion | seltap | 22.6 |
-| quadrature | seltap_iq | «QUAD8» |
+| quadrature | seltap_iq | 27.6 |
 | calibration (20 samples and 4 corners) | seltap_iq | 15.0 |
 | model | seltap | 10.4 |
 | startup | seltap | 9.7 |

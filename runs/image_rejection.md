@@ -29,7 +29,7 @@ Gain ratio and phase error over the samples at 0.5 MHz:
 | tt | -0.080 to 0.080 | -0.264 to 0.438 |
 | ss_hot | -0.072 to 0.063 | -0.300 to 0.441 |
 
-The transistor figure was not given: this record was written without a run of the quadrature bench (`signoff sim signoff/seltap_iq.toml quadrature --corner tt`). The model's plain run at tt, with both paths alike, reads the 80 dB ceiling there.
+The transistor run of both paths at tt without mismatch (the quadrature bench, the post.log of the CI run of commit d73f50d) gives 48.7 dB at 0.5 MHz, with a gain ratio of -0.063 dB and a phase error of 0.08 degrees. The model's plain run at tt, with both paths alike, reads the 80 dB ceiling there.
 
 The runs took 51.4 CPU-minutes with two simulations at a time.
 
