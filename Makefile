@@ -5,7 +5,7 @@ CONFIG = signoff/seltap.toml
 SUPPLY_WINDOW = --start 1e-6 --stop 2e-6
 APT_TOOLS = ngspice:ngspice iverilog:iverilog vvp:iverilog
 
-.PHONY: deps test pytest signoff conversion cosim steps floor history phases supply_code0 linearity compression compression_runs
+.PHONY: deps test pytest signoff conversion cosim steps floor history phases coupling supply_code0 linearity compression compression_runs
 
 # tools from Debian where the machine lacks them, Python packages from PyPI
 deps:
@@ -134,6 +134,20 @@ phases: deps layout
 			--corner $$corner --out build/signoff/phases_$${bench}_$$corner > build/phases_$${bench}_$$corner.log 2>&1 & \
 	done; done; wait
 	cat build/phases_*.log build/phases_*.cpu
+
+# What Q's running does to I: the quadrature bench with a lone path on its own sources beside the
+# receiver (benches/coupling.sp), at tt, about 40 CPU-minutes, recorded in runs/coupling.md. The
+# lone path adds about half again to the two-path run, so CI runs the receiver alone.
+coupling: deps layout
+	mkdir -p build && { cat $(IQ_CONFIG); \
+	  printf '\n[[bench]]\nname = "coupling"\ndeck = "benches/coupling.sp"\n'; \
+	  printf 'post = "python3 -m measure.quadrature --lone --start 0.6e-6 --stop 2.6e-6"\nminutes = 120\n'; \
+	  printf '\n[[spec]]\nname = "coupling"\nfigure = "coupling.coupling_db"\nmin = -0.1\nmax = 0.1\n'; \
+	  printf 'unit = "dB"\ncorners = ["tt"]\nreason = "the record runs at tt, as the receiver'"'"'s transistor rows do"\n'; \
+	} > build/coupling.toml
+	/usr/bin/time -f "%U %S" -o build/coupling.cpu signoff sim build/coupling.toml coupling --corner tt \
+		--out build/signoff/coupling > build/coupling.log 2>&1; status=$$?; \
+	cat build/coupling.log build/coupling.cpu; exit $$status
 
 # P1dB and IIP3 estimates from the TA pair's transfer curve at the four corners, about 5 CPU-minutes
 # each with the TA's bias settled under every amplitude; recorded in runs/linearity.md

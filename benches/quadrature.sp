@@ -1,4 +1,4 @@
-* quadrature: gain, balance and power of both paths of seltap_iq, beside a lone path
+* quadrature: gain, balance and power of both paths of seltap_iq
 .include $ROOT/cells/seltap.spice
 .include $ROOT/cells/seltap_iq.spice
 .include $ROOT/benches/clocks.inc
@@ -16,4 +16,5 @@ xiq vdd_iq 0 iq_rf_p iq_rf_n lo_i_p lo_i_n lo_q_p lo_q_n
 + code0 code1 code2 code3 code4 code5 half strobe
 + if_i_p if_i_n if_q_p if_q_n dec_i dec_q seltap_iq
 .include $ROOT/benches/quadrature.inc
+.include $ROOT/benches/quadrature_run.inc
 .end

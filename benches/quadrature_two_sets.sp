@@ -32,4 +32,5 @@ xiq vdd_iq 0 iq_rf_p iq_rf_n lo_i_p lo_i_n lo_q_p lo_q_n
 + ibias_iq en mute restart code0 code1 code2 code3 code4 code5 half strobe
 + if_i_p if_i_n if_q_p if_q_n dec_i dec_q seltap_iq_two_sets
 .include $ROOT/benches/quadrature.inc
+.include $ROOT/benches/quadrature_run.inc
 .end

@@ -93,6 +93,8 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.6e-6)
     parser.add_argument("--stop", type=float, default=2.6e-6)
     parser.add_argument("--timing", default="timing.txt")
+    parser.add_argument("--lone", action="store_true",
+                        help="the record holds a lone path too (benches/coupling.sp): report the coupling")
     args = parser.parse_args(argv)
 
     record = wrdata.read(cli.folder(args) / args.file, scale="time")
@@ -105,8 +107,7 @@ def main(argv=None):
     f_rf = args.f_lo + args.f_if
     source = abs(input_phasor(time, differential("v(iq_rfp_s)", "v(iq_rfn_s)"), f_rf, args.f_lo))
     pins = abs(input_phasor(time, differential("v(iq_rf_p)", "v(iq_rf_n)"), f_rf, args.f_lo))
-    pins_alone = abs(input_phasor(time, differential("v(rf_p)", "v(rf_n)"), f_rf, args.f_lo))
-    for name, value in (("source", source), ("pins", pins), ("lone path's pins", pins_alone)):
+    for name, value in (("source", source), ("pins", pins)):
         if value == 0:
             raise MeasureError(f"no tone at the {name}")
 
@@ -115,26 +116,31 @@ def main(argv=None):
 
     i_out = phasor("v(if_i_p)", "v(if_i_n)")
     q_out = phasor("v(if_q_p)", "v(if_q_n)")
-    alone_out = phasor("v(if_p)", "v(if_n)")
     ratio, phase_error = balance(i_out, q_out)
 
     supply = (-record["v(vdd_iq)"] * record["i(vsupply_iq)"]
               + record["v(ibias_iq)"] * record["i(vibias_iq)"])[inside]
 
     gain_i = 20 * np.log10(abs(i_out) / pins)
-    gain_alone = 20 * np.log10(abs(alone_out) / pins_alone)
     cli.report("gain_i_db", gain_i)
     cli.report("gain_q_db", 20 * np.log10(abs(q_out) / pins))
-    cli.report("gain_alone_db", gain_alone)
-    cli.report("coupling_db", gain_i - gain_alone)
     cli.report("iq_gain_ratio_db", 20 * np.log10(ratio))
     cli.report("iq_phase_error_deg", np.degrees(phase_error))
     cli.report("image_rejection_db", image_rejection_db(ratio, phase_error))
     cli.report("power_mw", 1e3 * cli.time_average(time, supply))
     cli.report("pin_amplitude_mv", 1e3 * pins)
-    cli.report("pin_loss_db", 20 * np.log10(pins_alone / pins))
     cli.report("source_gain_i_db", 20 * np.log10(abs(i_out) / source))
     cli.report("source_gain_q_db", 20 * np.log10(abs(q_out) / source))
+
+    # the lone path on its own source, as in benches/coupling.sp
+    if args.lone:
+        pins_alone = abs(input_phasor(time, differential("v(rf_p)", "v(rf_n)"), f_rf, args.f_lo))
+        if pins_alone == 0:
+            raise MeasureError("no tone at the lone path's pins")
+        gain_alone = 20 * np.log10(abs(phasor("v(if_p)", "v(if_n)")) / pins_alone)
+        cli.report("gain_alone_db", gain_alone)
+        cli.report("coupling_db", gain_i - gain_alone)
+        cli.report("pin_loss_db", 20 * np.log10(pins_alone / pins))
 
     # Slot boundaries against the LO edges at the switch gates, at half the supply
     timing = wrdata.read(cli.folder(args) / args.timing, scale="time")

@@ -39,8 +39,8 @@ def write_timing(folder, q_margin=40e-12, i_margin=30e-12, drop=None):
     write_wrdata(folder / "timing.txt", "time", time, columns)
 
 
-def write_case(folder, q_gain=80.0, q_phase_deg=90.0, alone_gain=80.0, drop=None, garble=False):
-    """0.4 mV at the source, 0.32 mV at the receiver's pins and 0.36 mV at the lone path's.
+def write_case(folder, q_gain=80.0, q_phase_deg=90.0, alone_gain=80.0, drop=None, garble=False, lone=False):
+    """0.4 mV at the source, 0.32 mV at the receiver's pins and, with lone, 0.36 mV at a lone path's.
 
     I takes 80 times the pins' tone; Q and the lone path take the gains given. Q's phase is
     against I's, positive when Q leads."""
@@ -52,10 +52,6 @@ def write_case(folder, q_gain=80.0, q_phase_deg=90.0, alone_gain=80.0, drop=None
     q_out = tone(time, q_gain * 0.32e-3, f_if, 1.1 + np.radians(q_phase_deg)) - frame
     alone = tone(time, alone_gain * 0.36e-3, f_if, -0.5) + frame
     columns = {
-        "v(rf_p)": 0.9 + tone(time, 0.18e-3, f_rf, 2.0),
-        "v(rf_n)": 0.9 - tone(time, 0.18e-3, f_rf, 2.0),
-        "v(if_p)": 0.3 + alone / 2,
-        "v(if_n)": 0.3 - alone / 2,
         "v(iq_rfp_s)": 0.9 + tone(time, 0.2e-3, f_rf),
         "v(iq_rfn_s)": 0.9 - tone(time, 0.2e-3, f_rf),
         "v(iq_rf_p)": 0.9 + pins / 2,
@@ -69,6 +65,13 @@ def write_case(folder, q_gain=80.0, q_phase_deg=90.0, alone_gain=80.0, drop=None
         "v(ibias_iq)": np.full_like(time, 0.75),
         "i(vibias_iq)": np.full_like(time, 40e-6),
     }
+    if lone:
+        columns.update({
+            "v(rf_p)": 0.9 + tone(time, 0.18e-3, f_rf, 2.0),
+            "v(rf_n)": 0.9 - tone(time, 0.18e-3, f_rf, 2.0),
+            "v(if_p)": 0.3 + alone / 2,
+            "v(if_n)": 0.3 - alone / 2,
+        })
     if drop:
         del columns[drop]
     write_wrdata(folder / "quadrature.txt", "time", time, columns)
@@ -80,22 +83,20 @@ def write_case(folder, q_gain=80.0, q_phase_deg=90.0, alone_gain=80.0, drop=None
     return folder
 
 
-def measure(folder, capsys):
-    return run_main(quadrature.main, ["--dir", str(folder)], capsys)
+def measure(folder, capsys, *extra):
+    return run_main(quadrature.main, ["--dir", str(folder), *extra], capsys)
 
 
 def test_matched_paths(tmp_path, capsys):
     figures = measure(write_case(tmp_path), capsys)
     assert figures["gain_i_db"] == pytest.approx(20 * np.log10(80), abs=1e-3)
     assert figures["gain_q_db"] == pytest.approx(38.06, abs=0.01)
-    assert figures["gain_alone_db"] == pytest.approx(figures["gain_i_db"], abs=1e-3)
-    assert figures["coupling_db"] == pytest.approx(0, abs=1e-3)
+    assert "coupling_db" not in figures
     assert figures["iq_gain_ratio_db"] == pytest.approx(0, abs=1e-3)
     assert figures["iq_phase_error_deg"] == pytest.approx(0, abs=1e-3)
     assert figures["image_rejection_db"] > 60
     assert figures["power_mw"] == pytest.approx(10.8 + 0.03, rel=1e-6)
     assert figures["pin_amplitude_mv"] == pytest.approx(0.32, rel=1e-4)
-    assert figures["pin_loss_db"] == pytest.approx(20 * np.log10(0.36 / 0.32), abs=1e-3)
     assert figures["source_gain_i_db"] == pytest.approx(20 * np.log10(80 * 0.32 / 0.4), abs=1e-3)
 
 
@@ -120,9 +121,26 @@ def test_image_side_reads_as_the_image(tmp_path, capsys):
     assert figures["image_rejection_db"] == pytest.approx(-20 * np.log10(159 / 1), abs=0.01)
 
 
-def test_coupling_sign(tmp_path, capsys):
-    figures = measure(write_case(tmp_path, alone_gain=80 * 10 ** (0.3 / 20)), capsys)
-    assert figures["coupling_db"] == pytest.approx(-0.3, abs=1e-3)
+def test_lone_path(tmp_path, capsys):
+    figures = measure(write_case(tmp_path, lone=True), capsys, "--lone")
+    assert figures["gain_alone_db"] == pytest.approx(figures["gain_i_db"], abs=1e-3)
+    assert figures["coupling_db"] == pytest.approx(0, abs=1e-3)
+    assert figures["pin_loss_db"] == pytest.approx(20 * np.log10(0.36 / 0.32), abs=1e-3)
+
+
+@pytest.mark.parametrize("alone_db, coupling_db", [(0.3, -0.3), (-0.2, 0.2)])
+def test_coupling_sign(tmp_path, capsys, alone_db, coupling_db):
+    figures = measure(write_case(tmp_path, alone_gain=80 * 10 ** (alone_db / 20), lone=True), capsys, "--lone")
+    assert figures["coupling_db"] == pytest.approx(coupling_db, abs=1e-3)
+
+
+def test_lone_path_missing_fails(tmp_path):
+    write_case(tmp_path)
+    with pytest.raises(MeasureError):
+        quadrature.main(["--dir", str(tmp_path), "--lone"])
+    write_case(tmp_path, lone=True, drop="v(if_p)")
+    with pytest.raises(MeasureError):
+        quadrature.main(["--dir", str(tmp_path), "--lone"])
 
 
 def test_formula_against_known_values():
@@ -144,7 +162,7 @@ def test_balance_phase_wraps():
     assert np.degrees(error) == pytest.approx(100.0)
 
 
-@pytest.mark.parametrize("drop", ["v(if_q_n)", "i(vsupply_iq)", "v(iq_rfp_s)", "v(if_p)"])
+@pytest.mark.parametrize("drop", ["v(if_q_n)", "i(vsupply_iq)", "v(iq_rfp_s)", "v(iq_rf_n)"])
 def test_missing_column_fails(tmp_path, drop):
     write_case(tmp_path, drop=drop)
     with pytest.raises(MeasureError):
