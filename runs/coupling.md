@@ -4,7 +4,7 @@ The two paths of seltap_iq share the RF pins, the phase inputs, the ibias pin an
 
 ## Results
 
-`make coupling` at commit 0e10b3c (the receiver's benches as in CI, extracted core, every other block on the schematic), alone on this machine beside one other simulation: 26.4 CPU-minutes (1586 s user, from `time`).
+`make coupling` on the working tree that was then committed as d42421f with this record (the receiver's benches as in CI, extracted core, every other block on the schematic), alone on this machine beside one other simulation: 26.4 CPU-minutes (1586 s user, from `time`).
 
 | Figure | Value | Limit |
 |---|---|---|
