@@ -274,9 +274,10 @@ last column are in ``signoff/seltap.toml``, and those of the quadrature receiver
        whole-chain bench on both paths at every corner would take CI past two hours on two cores.
      - Nothing lands on a two-core machine.
      - The specification's rows stay on the single path in ``signoff/seltap.toml``, unchanged in
-       cost. ``signoff/seltap_iq.toml`` runs both paths on transistors once, at tt, beside a lone
-       path for the coupling, and takes its mismatch figures from the model with both paths'
-       parameters drawn per sample. The two configurations run side by side in CI.
+       cost. ``signoff/seltap_iq.toml`` runs both paths on transistors once, at tt, and takes its
+       mismatch figures from the model with both paths' parameters drawn per sample. The two
+       configurations run side by side in CI. The coupling against a lone path is a record
+       (``make coupling``), because the lone path added about 80% to the two-path run.
      - ``runs/cpu.md`` with both configurations; bench ``quadrature`` (one 2.6 us run at tt).
    * - R25
      - 0.5 dB of gain error and 3.5 degrees of phase error give 27.5 dB of image rejection
@@ -313,5 +314,6 @@ last column are in ``signoff/seltap.toml``, and those of the quadrature receiver
      - The rows stay referred to the pins, and the source-referred gain is stated beside them.
        The input capacitor and the TA's gates were left as they are, because a smaller input
        capacitance means a smaller TA and less g_m in both paths.
-     - Row ``gain`` at every corner (single path); ``q_gain``, with ``pin_loss_db`` and
-       ``source_gain_q_db`` printed by bench ``quadrature``.
+     - Row ``gain`` at every corner (single path); ``q_gain``, with ``pin_amplitude_mv`` and
+       ``source_gain_q_db`` printed by bench ``quadrature``; the pin loss against a lone path in
+       ``make coupling`` (``runs/coupling.md``).

@@ -21,7 +21,7 @@ The mixer node of each side is switched between its history node and a dump node
 
 ## Results
 
-Every figure below comes from the CI run of commit d73f50d (`.ci/run` in a fresh clone on all eight cores), which ended `SIGNOFF PASS` for the drawn core and for the path, with every row met and `signoff/pending` empty. Its figures of the path equal those of the earlier CI run of commit 4bc638c. The whole-chain benches (conversion, supply, start-up) simulate the core extracted from its layout with its wiring capacitance and every other block on the schematic; the block benches run on the schematic. The model takes every parameter from block runs at the same corner and mismatch seed, with the core extracted (model/blocks), and the state machine's RTL calibrates it in Icarus. `signoff sim signoff/seltap.toml BENCH --corner CORNER` runs one bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. The datasheet is `doc/datasheet.md`.
+Every figure below comes from the CI run of commit 5cfd124 (`.ci/run` in a fresh clone under `taskset -c 0,1`, on two of this machine's eight cores), which ended `SIGNOFF PASS` for the drawn core, the path and the quadrature receiver, with every row met and `signoff/pending` empty. Its figures of the path equal those of the earlier CI runs of commits d73f50d and 4bc638c. The whole-chain benches (conversion, supply, start-up) simulate the core extracted from its layout with its wiring capacitance and every other block on the schematic; the block benches run on the schematic. The model takes every parameter from block runs at the same corner and mismatch seed, with the core extracted (model/blocks), and the state machine's RTL calibrates it in Icarus. `signoff sim signoff/seltap.toml BENCH --corner CORNER` runs one bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one. The datasheet is `doc/datasheet.md`.
 
 | Figure | tt | Worst corner | Specification | Bench | From |
 |---|---|---|---|---|---|
@@ -53,15 +53,15 @@ Every figure below comes from the CI run of commit d73f50d (`.ci/run` in a fresh
 | Routing and rule violations of seltap_ctrl | 0 | | 0 | flow | OpenROAD, sky130_fd_sc_hd |
 | Worst setup and hold slack, slow and fast corners, 5% derate, two-path state machine | 25.60 ns, 0.102 ns | | at least 0 | flow | OpenROAD, sky130_fd_sc_hd |
 
-The quadrature receiver is judged by signoff/seltap_iq.toml: both paths on transistors at tt with the core extracted, beside a lone path for the coupling, and the model of both paths over 20 mismatch samples, the Q path's blocks at other seeds. Its figures below come from the same CI run of d73f50d, in which it ended `SIGNOFF PASS`. The datasheet has the full table and the sources.
+The quadrature receiver is judged by signoff/seltap_iq.toml: both paths on transistors at tt with the core extracted, and the model of both paths over 20 mismatch samples, the Q path's blocks at other seeds. Its figures below come from the same CI run of 5cfd124. The datasheet has the full table and the sources.
 
 | Figure | tt | Worst corner or sample | Limit | Bench | From |
 |---|---|---|---|---|---|
-| Gain of the Q path at f_LO + 0.5 MHz | 38.19 dB | | at least 32 dB | quadrature | extracted core |
-| Gain of Q over I, and phase error | -0.063 dB, +0.08 deg | | within 0.2 dB and 1 deg | quadrature | extracted core |
-| Image rejection, nominal circuit | 48.7 dB | 48.2 dB (ff_hot, `make phases`) | at least 40 dB | quadrature | extracted core |
+| Gain of the Q path at f_LO + 0.5 MHz | 38.21 dB | | at least 32 dB | quadrature | extracted core |
+| Gain of Q over I, and phase error | -0.058 dB, +0.24 deg | | within 0.2 dB and 1 deg | quadrature | extracted core |
+| Image rejection, nominal circuit | 48.1 dB | 48.2 dB (ff_hot, `make phases`) | at least 40 dB | quadrature | extracted core |
 | Image rejection, worst of 20 mismatch samples | | 45.8 dB | at least 30 dB (design review) | calibration | model |
-| Gain of I with Q running, over a lone path | -0.019 dB | | within 0.1 dB | quadrature | extracted core |
+| Gain of I with Q running, over a lone path (`make coupling`, `runs/coupling.md`) | -0.019 dB | | within 0.1 dB | coupling | extracted core |
 | Power of both paths | 11.02 mW | | at most 12 mW | quadrature | extracted core |
 | Offset after calibration, worst of 20 samples, I and Q | | 1.61 and 0.96 mV | at most 4 mV | calibration | model |
 | Calibration time of both paths | 4.91 us | 4.91 us (every corner) | at most 6 us | calibration | model |
@@ -82,8 +82,9 @@ Runs outside CI, each recorded with its commit and made on the final cells:
 | `runs/model_curves.md` | `make model_curves` | the model's gain against IF and rejection against blocker offset at tt and ss_hot, 3 dB down at 1.5 MHz |
 | `runs/cosim_tt.md` | `make cosim` | the whole transistor chain with the state machine in d_cosim (schematic core): code 31, -0.44 mV left, settled 4.86 us after en |
 | `runs/supply_offsets.md` | `make supply_code0` | the supply samples at code 000000: 42.6 dB at worst (extracted core) |
+| `runs/coupling.md` | `make coupling` | the quadrature receiver beside a lone path at tt: I's gain 0.019 dB below the lone path's, 1.12 dB more loss at the pins (extracted core) |
 
-`make steps` (`runs/steps_tt.md`) and `make floor` (in `runs/cpu.md`) were not rerun on these cells, and their records name the earlier cells they ran on. The CI run took 28.1 minutes and 49.5 CPU-minutes on two cores (`taskset -c 0,1`, `runs/cpu.md`).
+`make steps` (`runs/steps_tt.md`) and `make floor` (in `runs/cpu.md`) were not rerun on these cells, and their records name the earlier cells they ran on. The CI run took 81.5 minutes and 150.5 CPU-minutes on two cores (`taskset -c 0,1`, `runs/cpu.md`), where commit fd10af0's took 69.6 minutes on the same machine.
 
 ![Layout of the sampling core](doc/core_layout.png)
 

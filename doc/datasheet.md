@@ -62,7 +62,7 @@ seltap_ctrl drives mute from a flop, so it has no glitches, and the SoC must swi
 
 ## Results
 
-The transistor figures come from the CI run of commit d73f50d (`.ci/run` in a fresh clone on all eight cores), whose figures of the path equal those of the earlier run of commit 4bc638c, and the model figures from the model's own benches in the same run. Rows whose bench is a make target come from the recorded runs in runs/, each of which names its commit. The whole-chain benches simulate the core extracted from its layout, the block benches the schematic. The model takes every parameter from block runs at the same corner and mismatch seed (model/blocks), and the state machine's RTL calibrates it in Icarus.
+The transistor figures come from the CI run of commit 5cfd124 (`.ci/run` in a fresh clone under `taskset -c 0,1`, on two of this machine's eight cores), whose figures of the path equal those of the earlier runs of commits d73f50d and 4bc638c, and the model figures from the model's own benches in the same run. Rows whose bench is a make target come from the recorded runs in runs/, each of which names its commit. The whole-chain benches simulate the core extracted from its layout, the block benches the schematic. The model takes every parameter from block runs at the same corner and mismatch seed (model/blocks), and the state machine's RTL calibrates it in Icarus.
 
 | Figure | tt | Worst corner | Specification | Bench | From |
 |---|---|---|---|---|---|
@@ -138,7 +138,7 @@ One set of phases serves both paths. Every slot boundary must then fall in the q
 
 | Corner | LO_Q falls before the old phase falls | New phase rises before LO_I rises | Run |
 |---|---|---|---|
-| tt | 30.6 ps | 99.3 ps | quadrature (CI run of d73f50d) |
+| tt | 30.3 ps | 106.3 ps | quadrature (CI run of 5cfd124) |
 | ss_cold | 41.9 ps | 17.6 ps | make phases |
 | ff_hot | 22.4 ps | 139.1 ps | make phases |
 
@@ -150,29 +150,29 @@ The state machine runs one search for both paths in the same 136 cycles of clk_c
 
 ### Results of the quadrature receiver
 
-The transistor figures at tt come from the CI run of commit d73f50d (`.ci/run` in a fresh clone on all eight cores, signoff/seltap_iq.toml), with the core extracted and every other block on the schematic. Both paths run once, beside a lone path on its own sources. The corners of the transistor figures come from `make phases` (`runs/phases.md`), made before the two paths' TA gate lines were joined, which leaves the nominal circuit as it was because both lines sit at the same voltage. The mismatch figures come from the model, whose two paths take their parameters from block runs at different seeds in every sample, with the Q path's TA on the I run's gate voltage, because the gate lines are joined.
+The transistor figures at tt come from the CI run of commit 5cfd124 (`.ci/run` in a fresh clone under `taskset -c 0,1`, signoff/seltap_iq.toml), with the core extracted and every other block on the schematic. Both paths run once. The coupling and the loss at the pins against a lone path on its own sources come from `make coupling` (`runs/coupling.md`), because the lone path adds about 80% to the two-path run. The corners of the transistor figures come from `make phases` (`runs/phases.md`), made before the two paths' TA gate lines were joined, which leaves the nominal circuit as it was because both lines sit at the same voltage. The mismatch figures come from the model, whose two paths take their parameters from block runs at different seeds in every sample, with the Q path's TA on the I run's gate voltage, because the gate lines are joined.
 
 | Figure | tt | Worst corner or sample | Limit | Bench | From |
 |---|---|---|---|---|---|
-| Gain of the Q path at f_LO + 0.5 MHz, at the pins | 38.19 dB | 37.12 dB (ff_hot, make phases) | at least 32 dB | quadrature | extracted core |
-| Gain of the I path, Q running | 38.26 dB | | | quadrature | extracted core |
-| Gain of I with Q running, over a lone path | -0.019 dB | | within 0.1 dB | quadrature | extracted core |
-| Gain of Q over I | -0.063 dB | -0.065 dB (ff_hot, make phases) | within 0.2 dB | quadrature | extracted core |
-| Phase of Q against I, less 90 degrees | +0.08 deg | +0.12 deg (ff_hot, make phases) | within 1 deg | quadrature | extracted core |
-| Image rejection at f_LO -+ 0.5 MHz, nominal circuit | 48.7 dB | 48.2 dB (ff_hot, make phases) | at least 40 dB | quadrature | extracted core |
+| Gain of the Q path at f_LO + 0.5 MHz, at the pins | 38.21 dB | 37.12 dB (ff_hot, make phases) | at least 32 dB | quadrature | extracted core |
+| Gain of the I path, Q running | 38.27 dB | | | quadrature | extracted core |
+| Gain of I with Q running, over a lone path, `make coupling` at d42421f | -0.019 dB | | within 0.1 dB | coupling (`make coupling`) | extracted core |
+| Gain of Q over I | -0.058 dB | -0.065 dB (ff_hot, make phases) | within 0.2 dB | quadrature | extracted core |
+| Phase of Q against I, less 90 degrees | +0.24 deg | +0.12 deg (ff_hot, make phases) | within 1 deg | quadrature | extracted core |
+| Image rejection at f_LO -+ 0.5 MHz, nominal circuit | 48.1 dB | 48.2 dB (ff_hot, make phases) | at least 40 dB | quadrature | extracted core |
 | Image rejection at f_LO -+ 0.5 MHz, worst of 20 mismatch samples | | 45.8 dB (sample 14) | at least 30 dB | calibration | model |
 | Gain of Q over I, 20 samples | | -0.080 to +0.080 dB | | calibration | model |
 | Phase error, 20 samples | | -0.26 to +0.44 deg | | calibration | model |
 | Power of both paths | 11.02 mW | 12.34 mW (ff_hot, 1.98 V, make phases) | at most 12 mW at tt | quadrature | extracted core |
 | Power of one path | 5.51 mW | | at most 5.8 mW (design review) | conversion (signoff/seltap.toml) | extracted core |
-| Loss at the pins from the second TA pair, against a lone path | 1.12 dB | 1.18 dB (ss_cold, make phases) | | quadrature | extracted core |
-| Gain from the source's open-circuit voltage, I and Q | 36.40 and 36.34 dB | 35.35 dB (Q, ff_hot, make phases) | | quadrature | extracted core |
+| Loss at the pins from the second TA pair, against a lone path, `make coupling` at d42421f | 1.12 dB | 1.18 dB (ss_cold, make phases) | | coupling (`make coupling`) | extracted core |
+| Gain from the source's open-circuit voltage, I and Q | 36.41 and 36.35 dB | 35.35 dB (Q, ff_hot, make phases) | | quadrature | extracted core |
 | Offset after calibration, worst of 20 samples, I and Q | | 1.61 and 0.96 mV | at most 4 mV | calibration | model |
 | Offset before trim, 20 samples, I and Q | | -9.38 to +10.49 and -9.41 to +9.08 mV | | calibration | model |
 | Calibration time of both paths, 10 mV added each way | 4.91 us | 4.91 us (every corner) | at most 6 us | calibration | model |
 | Start-up of both paths on one ibias pin | | 0.77 us (ss_cold) | at most 1 us | startup_iq | extracted core |
 | Phase margin of the joined replica loops | 97.3 deg | 96.5 deg (ff_hot) | at least 60 deg | stability_iq | schematic |
-| Slot boundary margins at the gates, Q side and I side | 30.6 and 99.3 ps | 22.4 ps (Q side, ff_hot), 17.6 ps (I side, ss_cold) | at least 0 at tt | quadrature | extracted core |
+| Slot boundary margins at the gates, Q side and I side | 30.3 and 106.3 ps | 22.4 ps (Q side, ff_hot), 17.6 ps (I side, ss_cold) | at least 0 at tt | quadrature | extracted core |
 
 The second TA pair on the same pins loads the 100 ohm source, so the pins carry about 1.1 dB less of the source's voltage than with one path. The rows are referred to the pins, as the specification's are, and the gain from the source is given beside them. The image rejection of the model falls with IF, to 35.8 dB at 5 MHz at tt and 34.6 dB at ss_hot in the worst sample (`make image_rejection`, `runs/image_rejection.md`).
 

@@ -123,4 +123,4 @@ The first quadrature bench moved LO_I an eighth of a period earlier against the 
 The first model of the quadrature receiver gave each path its own bias block, as planned for start-up. Over 20 mismatch samples at tt the image rejection was 15.7 dB at worst and 29.6 dB at the median, against the 30 dB row, and the gain ratio of Q over I spread from -2.9 to +1.6 dB while the phase error stayed within +-0.45 degrees (`make image_rejection` at commit f10c67e, model). Each TA's current is 50 times that of a replica of one finger of each device, so the replica's mismatch moves a whole path's g_m: in the worst sample I's TA block run gave 20.5 mS and Q's 14.5 mS. The two paths' TA gate lines are now joined in seltap_iq, so both replica loops set one vbpt and the TAs differ only by their own arrays. The pull-down and the load of the line both double, so start-up and the loop's phase margin stay those of one path (rows startup_iq and replica_stability of signoff/seltap_iq.toml). The model holds the Q path's TA at the I run's gate voltage.
 
 ## Quadrature bench past its time-out on two cores
-The first CI run of the quadrature receiver under `taskset -c 0,1` (commit 033d707) ended SIGNOFF FAIL for signoff/seltap_iq.toml: the two-path run at tt had not finished after its 60 minutes of wall time. The configuration listed the model's calibration bench first, so the two-path run started only 33 minutes into CI, and it then shared the two cores with the path's supply samples and the two-path start-up, reaching 36 CPU-minutes, where it takes about 35 to 41 alone on this machine. The errors read in the end of its log were the rows of that bench, which had no value, and core ended SIGNOFF PASS. The quadrature bench now comes first in the configuration and may take 150 minutes, and the two-path start-up 60.
+The first CI run of the quadrature receiver under `taskset -c 0,1` (commit 033d707) ended SIGNOFF FAIL for signoff/seltap_iq.toml: the two-path run at tt had not finished after its 60 minutes of wall time. The configuration listed the model's calibration bench first, so the two-path run started only 33 minutes into CI, and it then shared the two cores with the path's supply samples and the two-path start-up, reaching 36 CPU-minutes, where it takes about 35 to 41 alone on this machine. The errors read in the end of its log were the rows of that bench, which had no value, and core ended SIGNOFF PASS. The quadrature bench now comes first in the configuration and may take 150 minutes, and the two-path start-up 60. The lone path beside the receiver, which the coupling row needed, added about 80% to the two-path run, so the coupling moved to `make coupling`, and the next two-core run (commit 5cfd124) took 81.5 minutes.

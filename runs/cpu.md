@@ -2,11 +2,11 @@
 
 ## The quadrature receiver
 
-signoff/seltap_iq.toml adds to CI one two-path transistor run at tt with a lone path beside it (bench quadrature, 2.6 us), the model's calibration of both paths at 20 samples and 4 corners (each run makes both paths' block runs), the two-path start-up at ss_cold (1.3 us) and an AC run of the joined replica loops at 4 corners. The test command runs it beside signoff/seltap.toml. Its runs on this machine alone (`signoff sim`, one to eight other simulations beside them) took:
+signoff/seltap_iq.toml adds to CI one two-path transistor run at tt (bench quadrature, 2.6 us), the model's calibration of both paths at 20 samples and 4 corners (each run makes both paths' block runs), the two-path start-up at ss_cold (1.3 us) and an AC run of the joined replica loops at 4 corners. The test command runs it beside signoff/seltap.toml. Its runs on this machine alone (`signoff sim`, one to eight other simulations beside them) took:
 
 | Bench | Runs | CPU minutes each | Budget in CI |
 |---|---|---|---|
-| quadrature (both paths and a lone path, 2.6 us) | 1 | 35 to 41 | 45 |
+| quadrature (both paths, 2.6 us) | 1 | 14.6 (35 to 41 with the lone path, which is now `make coupling`) | 45 |
 | calibration (model, both paths' block runs) | 24 | 0.9 to 1.0 | 25 in all |
 | startup_iq (both paths, 1.3 us, ss_cold) | 1 | 8.6 to 9.1 | 13 |
 | stability_iq (AC) | 4 | under 0.2 | 1 in all |
@@ -15,6 +15,28 @@ signoff/seltap_iq.toml adds to CI one two-path transistor run at tt with a lone 
 That is about 85 CPU-minutes more than the CI of fd10af0, which took 122.8 CPU-minutes on this machine (below), and signoff/seltap.toml itself is unchanged.
 
 ### Two cores
+
+The CI run of commit 5cfd124 (`.ci/run` in a fresh clone beside ../shared, CI=true and an empty HOME, under `taskset -c 0,1`, with nothing else of this project running except a 5-second /proc sampler on core 7) took 81.5 minutes of wall time and 150.5 CPU-minutes (8905.2 user and 123.2 system, from `time`). 284 tests passed, and core, seltap and seltap_iq ended SIGNOFF PASS with every row met and all six planted faults caught. That is inside the 110 minutes that the slower of the two earlier machines leaves CI and inside twice the 69.6 minutes that fd10af0's CI took on this machine. The quadrature bench no longer carries a lone path (the coupling and the pin loss are `make coupling`, `runs/coupling.md`), which took it from about 35 to 16 CPU-minutes. As sampled:
+
+| Bench | Configuration | CPU minutes, as sampled |
+|---|---|---|
+| supply (8 samples) | seltap | 27.7 |
+| conversion | seltap | 24.8 |
+| quadrature | seltap_iq | 16.0 |
+| calibration (20 samples and 4 corners) | seltap_iq | 12.5 |
+| model | seltap | 10.0 |
+| startup_iq | seltap_iq | 8.8 |
+| calibration (20 samples and 4 corners) | seltap | 8.0 |
+| startup | seltap | 7.6 |
+| faults (ota_miller_quarter, dac_step_tenth, step_last_two, q_decision_from_i) | seltap | 6.2 |
+| core and fault core_buffer_shield | core | 6.4 |
+| the rest (comparator, flow, dac, logic, stability, stability_iq, op, noise, DRC, pytest, signoff) | | about 5 |
+| sampled in all | | 133.7 |
+| all, by `time` | | 150.5 |
+
+The 17 CPU-minutes that the sampler missed are processes shorter than its 5 seconds, most of them the model's block runs.
+
+The earlier run below, of commit 033d707, still carried the lone path.
 
 The CI run of commit 033d707 under `taskset -c 0,1` failed: the quadrature bench had not finished after its 60 minutes of wall time (doc/failures.md). At the same time, a fresh clone of commit fd10af0 ran its CI under `taskset -c 2,3` on the same machine and took 69.6 minutes of wall time and 122.8 CPU-minutes (7270.6 user, 99.3 system, from `time`), with SIGNOFF PASS for core and seltap. So the budget on this machine, measured beside the run it judges, is 139 minutes. The same commit took 54.9 minutes alone on the slower of the two machines recorded before; how much of the difference comes from sharing this machine with the other run was not measured. A 5-second /proc sampler read the run of 033d707 until it was stopped at 95 minutes, 85 minutes in: supply 49.3, quadrature 34.9 (not finished), conversion 32.9, the receiver's calibration 17.9, startup_iq 12.5, core 6.2 and the path's calibration 3.3 CPU-minutes, 158.9 in all, with the path's model, start-up, calibration, faults, logic and flow still to run. At that pace the run would have ended at about 115 to 120 minutes, inside the 139 minutes measured beside it but not inside the 110 minutes of the slower machine alone. The configuration now starts the two-path run first. A run under `taskset -c 0,1` with that order has not been made.
 
