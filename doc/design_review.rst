@@ -278,7 +278,8 @@ last column are in ``signoff/seltap.toml``, and those of the quadrature receiver
        mismatch figures from the model with both paths' parameters drawn per sample. The two
        configurations run side by side in CI. The coupling against a lone path is a record
        (``make coupling``), because the lone path added about 80% to the two-path run.
-     - ``runs/cpu.md`` with both configurations; bench ``quadrature`` (one 2.6 us run at tt).
+     - ``runs/cpu.md`` with both configurations (CI of 5cfd124 under ``taskset -c 0,1``: 81.5
+       minutes); bench ``quadrature`` (one 2.6 us run at tt).
    * - R25
      - 0.5 dB of gain error and 3.5 degrees of phase error give 27.5 dB of image rejection
        together, though each alone passes 30 dB; a tone on the supply samples leaks into the
