@@ -26,7 +26,7 @@ The mixer node X of each side is switched by LO onto the history node H and by L
 | ph_share[1:0], ph_reset[1:0], ph_pre[1:0] | input | rail to rail | share, reset and precharge of each bank in slots 1 to 3 of its idle frame |
 | clk_ctl | input | rail to rail | LO/32 (28.125 MHz), clocks seltap_ctrl |
 | ibias | input | 20 uA sunk into the pin | reference current |
-| en | input | CMOS | low powers the IP down; a rising edge starts a calibration |
+| en | input | CMOS | low powers the IP down and resets seltap_ctrl, which has no other reset, so en must be low while vdd comes up. Each rising edge after that starts a calibration |
 | if_p, if_n | output | V_cm = 0.3 V, each into 2 pF | IF output |
 | mute | output | CMOS | high while en is low and from the rise of en until the trim code is held; the SoC switches its LNA off with it |
 | cal_done | output | CMOS | high once the trim code is held |
@@ -46,6 +46,8 @@ The mixer node X of each side is switched by LO onto the history node H and by L
 The four locked corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
 ## Calibration
+
+en must be low while vdd comes up, and rise once vdd and clk_ctl are running.
 
 When en rises, seltap_ctrl synchronises it, pulses restart across the TA's feedback resistors, mutes the RF input and sets the code to 100000 with the half unit on. The DAC precharges the idle rotating capacitors of side p with the code and those of side n with its complement and the half unit, so one code up raises if_p - if_n by one LSB (about 0.8 mV) and the half unit lowers it by half an LSB. After the chain has settled, six successive-approximation steps follow, MSB first. Each lets both poles settle for 16 cycles of clk_ctl and then strobes the comparator, and a decision of 1 (output above zero) clears the bit under trial. With the half unit on during the search, the final code leaves the output within half an LSB of zero. The mixer is then unmuted, the half unit turns off, and the code is held on trim until en falls.
 
@@ -130,7 +132,7 @@ Ports that differ from the single path's:
 | if_i_p, if_i_n, if_q_p, if_q_n | output | V_cm = 0.3 V, each into 2 pF | IF outputs of paths I and Q |
 | trim[5:0], trim[11:6] | output | CMOS | trim codes of I and Q |
 
-The phases, clk_ctl, en, mute and cal_done are single ports shared by both paths. mute is brought out for the LNA as for the single path.
+The phases, clk_ctl, en, mute and cal_done are single ports shared by both paths, and the shared en must be low while vdd comes up, as for the single path. mute is brought out for the LNA as for the single path.
 
 ### LO and phase timing
 
